@@ -1,0 +1,49 @@
+LEAVES := wastro_opamp wastro_bias wastro_startup wastro_trim_dac wastro_array wastro_chopper \
+          wastro_level_shifter wastro_vddd_detect
+RTL := rtl/wastro_dem.sv rtl/wastro_trim_decode.sv rtl/wastro_logic.sv
+LOGIC_PORTS := clk rst_n step trim state first unit_x unit_x0_n side_x_n seg bin
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists logic sensor constants test unit signoff clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# several xschem runs in one second need the undo buffer in memory
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(abspath $(@D)) -N $(@F) $< > $(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see $(@D)/$*.log)"; exit 1; }
+
+logic: build/logic/wastro_logic.spice
+
+build/logic/wastro_logic.json: $(RTL) scripts/synth.tcl
+	@mkdir -p $(@D)
+	OUT=$(@D) TMPDIR=/tmp yosys -q -c scripts/synth.tcl -l $(@D)/synth.log > /dev/null
+
+build/logic/wastro_logic.spice: build/logic/wastro_logic.json scripts/logic_spice.py Makefile
+	$(PYTHON) scripts/logic_spice.py --ports '$(LOGIC_PORTS)' $< $@
+
+sensor: all
+	$(PYTHON) -m wastro.sensor --verbose
+
+constants: all
+	$(PYTHON) scripts/fit_constants.py
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
+		echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: unit signoff
+
+clean:
+	rm -rf build

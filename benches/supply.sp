@@ -1,0 +1,54 @@
+* supply: vdda and vddd current with the sequencer stepping, trim code 256
+
+.include ../spice/wastro.spice
+.param vdd=3.3 vddd=1.2
+
+* MACRO
+xdut vdda vddd vss clk rst_n step trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8
++ state0 state1 state2 first vbe vbe5 vss_sense wastro
+
+* SUPPLIES
+* 1 Ohm sources with the rails' decoupling
+vsupply supply 0 dc {vdd}
+rsupply supply vdda 1
+cdecouple vdda vss 100p
+vlogic logic_supply 0 dc {vddd}
+rlogic logic_supply vddd 1
+cdecouple_logic vddd vss 100p
+vground vss 0 0
+
+* ADC SAMPLING CAPACITORS
+xadc1 vbe vss cap_cmim w=40u l=25u m=1
+xadc2 vbe5 vss cap_cmim w=40u l=25u m=1
+
+* CONTROLLER
+* 50 MHz clock with 0.2 ns edges; step is high for one clock period every 2 us.
+vclk clk_drive 0 pulse(0 {vddd} 10n 0.2n 0.2n 9.8n 20n)
+rclk clk_drive clk 100
+vreset reset_drive 0 pwl(0 0 0.5u 0 0.5002u {vddd})
+rreset reset_drive rst_n 100
+vstep step_drive 0 pulse(0 {vddd} 1.995u 0.2n 0.2n 19.8n 2u)
+rstep step_drive step 100
+
+* TRIM CODE 256 (trim8 high)
+rtrim0 trim0 vss 1k
+rtrim1 trim1 vss 1k
+rtrim2 trim2 vss 1k
+rtrim3 trim3 vss 1k
+rtrim4 trim4 vss 1k
+rtrim5 trim5 vss 1k
+rtrim6 trim6 vss 1k
+rtrim7 trim7 vss 1k
+rtrim8 logic_supply trim8 1k
+
+* a full rotation of six 2 us states after the reset has been released
+.tran 2n 16u
+.meas tran idd_ua avg par('-1e6*i(vsupply)') from=4u to=16u
+.meas tran idd_logic_ua avg par('-1e6*i(vlogic)') from=4u to=16u
+
+.control
+set num_threads=1
+run
+.endc
+
+.end

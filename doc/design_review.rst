@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and hand calculation against the
+kit's model cards. A second review of the plan and the specification added S1 to S3. Each row names
+the failing case, how bad it is, what the design does about it, and the run that shows it. Where
+the run belongs to a later step (corners and crossings, layout), the row says so, and the fix is
+already in the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A DEM state that advances on every clk edge at 50 MHz lasts 20 ns, far below the 45 to 130 ns
+       settling constant of vbe against 2 pF, and the switching charge draws 25 to 75 uA from vdda.
+     - high
+     - The state advances on a clk edge only while step is high. The controller keeps a state for
+       2 us or more, and clk stays at 50 MHz.
+     - supply bench (sequencer stepping at 50 MHz with a step strobe every 2 us). The sensor run at
+       slow_cold with 50 MHz strobes against one state per 2 us clock belongs to the crossing runs.
+   * - R2
+     - A reading averaged over the whole rotation picks up the charge moved at each state change and
+       the skew between chopper and unit switches, which differs by corner and escapes the trim.
+     - high
+     - The reading is the mean of the six settled states, sampled in the last 0.5 us of each.
+       unit_x and side_x leave registers on the same clock edge.
+     - sensor bench prints rotation_vs_settled_pct beside error_c at every corner.
+   * - R3
+     - A supply that ends at exactly 3.0 V behind any resistance never crosses 3.0 V, so a settle
+       time taken from that crossing is void at slow_cold.
+     - high
+     - t0 = ramp * 3.0 / vdd from the deck's own parameters; settle_us is 0 when dVBE is already
+       inside the band at t0.
+     - tests/test_settle.py (a 3.0 V supply behind 1 ohm), startup bench at slow_cold in CI.
+   * - R4
+     - With vdda up and vddd absent, cross-coupled level shifters settle by their own mismatch and
+       most patterns give no 1:5 split.
+     - high
+     - A vddd detector holds every shifter with out low. The two lines that must start high
+       (unit_x[0], side_x) are fed inverted from the logic, so the lines show DEM state 0 and trim
+       code 0 until vddd is up.
+     - startup bench with vddd delayed by -50, 0 and +50 us: crossing run, not yet run.
+   * - R5
+     - The phase_margin row asks for an extracted figure, and the first plan drew only the array.
+     - medium
+     - The bias loop is the second drawn block. Until then the row's extracted item stays pending.
+     - loop bench on the extracted loop: layout step.
+   * - R6
+     - The drawn array needs its own locked limits file, or its analog configuration clashes with
+       the models configuration on kind.
+     - high
+     - The array's limits file is written before the drawing step.
+     - layout step.
+   * - R7
+     - An 8-bit binary DAC has a 0.08 C step at the low end and about 0.21 C at the 63 to 64 carry.
+     - medium
+     - 9 bits, k = 0.52 + code/365, upper four bits decoded into 15 unary segments, lower five
+       binary.
+     - trim bench (trim_step row), all 512 codes at every corner over 10 samples.
+   * - R8
+     - The DAC's matched gate area on vbp would slow the loop to the edge of the start-up limit.
+     - medium
+     - The DAC mirrors vbp once into its own reference device.
+     - startup bench at slow_cold, 1 us ramp, with the whole DAC.
+   * - R9
+     - The level shifter's worst case (ss, -40 C, vddd 1.08 V against vdda 3.6 V) is in no
+       locked corner.
+     - medium
+     - The shifter is sized with twice the current margin at that crossing.
+     - shifter toggle and power-up bench at that crossing: crossing run, not yet run.
+   * - R10
+     - A ground offset between macro and ADC that moves with processor load after trim gives up to
+       1.9 C at 125 C.
+     - medium
+     - The current-free pin vss_sense taps the emitters' common node, and the ADC converts vbe
+       against it.
+     - whole-circuit bench with 1 ohm shared ground and a 0 to 5 mA load step: crossing run, not
+       yet run.
+   * - R11
+     - The first CI budget left out faults, build and layout checks, and a model bench with
+       whole-circuit transients per sample would take about 47 minutes.
+     - medium
+     - Start-up runs stop 40 us after the ramp, sensor runs start from an operating point, model
+       samples use block operating points only.
+     - CI prints each bench's wall time.
+   * - R12
+     - With NF = 1.018 and TNF = 1.5e-4/K an ideal npn13G2 pair reads +0.78 %, +1.8 % and +3.3 % above
+       (kT/q) ln 5 at -40, 27 and 125 C, beyond the +-0.5 % of dvbe_error.
+     - high
+     - Superseded by S1: rsil and rppd in series with each side cancel the NF term. The limit stands.
+     - dem_op at every corner and temperature (dvbe_error row).
+   * - R13
+     - The budget halved the collector-substrate leakage at 125 C and left out self-heating.
+     - low
+     - Both terms are in the error budget.
+     - dem_op at fast_hot with selft on and off: crossing run, not yet run.
+   * - S1
+     - The plan gave dvbe_error up as unreachable. A difference of two resistors with different
+       temperature coefficients gives the 8500 ppm/K slope that one resistor lacks.
+     - high
+     - About 2 kOhm of rsil and then about 300 Ohm of rppd in series with each side. vbe is tapped
+       above both on the 1-unit side and vbe5 between them on the 5-unit side, so no tap carries
+       current and dVBE gains I (4 Rppd - Rsil). The trim script takes the code dependence of
+       this term into account.
+     - dem_op (dvbe_error row) at every corner and temperature.
+   * - S2
+     - settle_us compared dVBE only with its own final value, so a loop that never starts, or one
+       that latches at a wrong current, can print 0 us.
+     - high
+     - The startup bench takes the running operating point at the same corner and temperature, and
+       its post script fails the run unless dVBE and the supply current end within 1 % and 5 % of
+       it.
+     - tests/test_settle.py (dead loop, wrong current), startup bench in CI.
+   * - S3
+     - An ADC that connects its capacitor only in the 0.5 us sampling window starts from a discharged
+       capacitor and reads vbe about 6 mV low, about 25 C at 27 C.
+     - high
+     - The pin table states that the ADC's capacitors track vbe and vbe5 from the start of each state
+       and only the hold instant falls in the last 0.5 us. Every bench keeps 2 pF on both pins for
+       the whole state.
+     - README pin table. No ADC is built here.

@@ -1,0 +1,97 @@
+# WASTRO
+
+WASTRO is a trimmed thermal-sensing hard macro for a processor die on IHP SG13G2. Two sides of
+diode-connected npn13G2 run at a 1:5 current ratio from six equal unit current sources. Dynamic
+element matching rotates the six units through the ratio and alternates the sides, so unit and
+transistor mismatch cancel in the mean of six states. The macro delivers VBE of the 1-unit side and
+dVBE to the processor's ADC, which forms mu = alpha dVBE / (VBE + alpha dVBE) and maps mu to
+temperature. A one-point trim at 27 C scales all six units together, which moves VBE and leaves
+the ratio alone.
+
+```
+         vddd domain (1.2 V)  |              vdda domain (3.0 to 3.6 V)
+                              |
+ clk, rst_n, step +---------+ |  +---------+  vbp  +-----------+
+ ---------------->| DEM     | |  | startup |------>| bias loop |<--> opamp
+ state, first <---| logic   | |  +---------+       +-----------+
+ trim[8:0] ------>|         | |                          | vbp, vbpc
+                  +---------+ |                          v
+                    |  unit_x, side_x              +-----------+ vbu, vbuc  +----------------+
+                    +------> 27 level shifters --->| trim DAC  |----------->| array          |
+                    |  15 unary + 5 binary trim    +-----------+            | 6 unit sources |
+                              |   ux, uxb, sx, sxb at vdda ---------------->| 12 switches    |
+                              |   vddd detector holds the lines             | X, Y: 8 npn13G2|
+                              |     vbe, vbe5 <-- +---------+ <-- x, xm, -- | rsil + rppd    |
+                              |     vss_sense <-- | chopper |     y, ym     +----------------+
+                              |                   +---------+
+```
+
+## Pins
+
+| pin | direction | domain | description |
+| --- | --- | --- | --- |
+| vdda | supply | 3.0 to 3.6 V | analog supply |
+| vddd | supply | 1.08 to 1.32 V | logic supply, shared with the processor core |
+| vss | ground | | one ground for both domains |
+| clk | input | vddd | logic clock, 50 MHz at most |
+| rst_n | input | vddd | asynchronous reset, active low; the sequencer stays in state 0 |
+| step | input | vddd | the state advances on a rising clk edge while step is high; a state must last 2 us or more |
+| trim[8:0] | input | vddd | static trim code; 175 is nominal, 256 the mid code |
+| state[2:0], first | output | vddd | DEM state, and a flag that is high in state 0 |
+| vbe | analog output | | VBE of the 1-unit side, tapped above its series resistors |
+| vbe5 | analog output | | VBE of the 5-unit side, tapped between rsil and rppd; dVBE = vbe5 - vbe |
+| vss_sense | analog output | | Kelvin tap on the emitters' common node; the ADC converts vbe - vss_sense |
+
+The ADC's sampling capacitors (2 pF each in every testbench) must track vbe and vbe5 from the start
+of each state. Only the hold instant falls in the last 0.5 us of the state. A capacitor that is
+connected only in that window starts discharged, and with the 21 to 55 kOhm source impedance of vbe
+it reads several mV low.
+
+## DEM sequence
+
+| state | 1-unit side | unit on the 1-unit side | unit_x[5:0] | side_x |
+| --- | --- | --- | --- | --- |
+| 0 | X | 0 | 000001 | 1 |
+| 1 | Y | 1 | 111101 | 0 |
+| 2 | X | 2 | 000100 | 1 |
+| 3 | Y | 3 | 110111 | 0 |
+| 4 | X | 4 | 010000 | 1 |
+| 5 | Y | 5 | 011111 | 0 |
+
+The reading is the mean of the six settled states, each sampled in its last 0.5 us.
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs the sign-off command `signoff`, which is installed on the machine and judges
+every figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every miss stands in signoff/pending with its reason. It also
+needs ngspice, xschem, Yosys (with read_slang) and the IHP SG13G2 kit under $PDK_ROOT, as the
+machine provides them, and pytest, which the CI script installs.
+
+On a fresh machine:
+
+```
+bash .ci/run      # installs what it needs, builds, tests, runs signoff
+make test         # unit tests and signoff run on every configuration
+```
+
+Other targets: `make` builds the xschem netlists and the synthesised logic, `make sensor` runs the
+whole macro at the typical corner and prints VBE, dVBE per state, the six-state mean, mu and the
+temperature, and `make constants` fits the reading constants again.
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| xschem/ | leaf schematics, one block a file |
+| spice/ | the hand-written top level and the generated reading constants |
+| rtl/ | DEM sequencer and trim decoder |
+| benches/ | ngspice testbenches for signoff |
+| wastro/ | reading, trim script, start-up and sensor measurements |
+| scripts/ | synthesis, the logic netlist writer, the constants fit |
+| signoff/ | sign-off configuration, the locked limits, the pending list |
+| doc/ | design review, design notes |
