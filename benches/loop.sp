@@ -28,9 +28,9 @@ XMdacref dacref dacref 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1
 .nodeset v(vbp)={vdd-1.2} v(vbpc)={vdd-2.1}
 
 * WIRE LOADS
-* Plain capacitors as wire estimates until the loop is drawn
-Cwirevbp vbp 0 30f
-Cwirevbpc vbpc 0 30f
+* estimated until the loop is drawn
+xwire_vbp vbp 0 cparasitic c=40f
+xwire_vbpc vbpc 0 cparasitic c=40f
 
 .control
 set num_threads=1

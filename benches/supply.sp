@@ -41,10 +41,10 @@ rtrim6 trim6 vss 1k
 rtrim7 trim7 vss 1k
 rtrim8 logic_supply trim8 1k
 
-* a full rotation of six 2 us states after the reset has been released
-.tran 2n 16u
-.meas tran idd_ua avg par('-1e6*i(vsupply)') from=4u to=16u
-.meas tran idd_logic_ua avg par('-1e6*i(vlogic)') from=4u to=16u
+* two whole states, each opened by a step, after the reset has been released
+.tran 5n 7.9u
+.meas tran idd_ua avg par('-1e6*i(vsupply)') from=3.9u to=7.9u
+.meas tran idd_logic_ua avg par('-1e6*i(vlogic)') from=3.9u to=7.9u
 
 .control
 set num_threads=1

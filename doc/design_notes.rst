@@ -66,9 +66,15 @@ Whole circuit
 
 - The trim bench's first form computed the reading in bench sources inside the DC sweep. Their
   expressions overflowed in early Newton iterations. The reading is now computed from the sweep's
-  vectors after the run. Every code change of the sweep still needs gmin stepping to converge (a
-  sweep that moves the code source without changing a line needs none), which we have not traced
-  to a device. A run of all 512 codes takes about 5 minutes on one core.
+  vectors after the run.
+- Every code change of the trim sweep then needed gmin stepping, and all 512 codes took 5 to 11
+  minutes a run. A sweep that moved the code source without changing a line needed none, and a
+  stand-in load in place of the array changed nothing, which left the DAC. Its switches opened
+  the path of an idle source, whose drain fell to 0 V and had to come back at the next code. The
+  DAC now steers each idle source into a dump node, held at the voltage of the summing node by a
+  copy of the output cascode, so no source drain moves with the code. The sweep converges at every
+  point and takes about 5 s. The price is 0.7 uA at code 256 (every source always runs), and the
+  DAC takes the complement lines segb and binb from the level shifters.
 - The first whole-circuit transients stopped at a clock edge with a 6e-21 s timestep, the solver
   naming an npn13G2 of the bias core. Split runs found it only where vddd-domain devices of the
   vdda blocks (level-shifter inputs, the vddd detector) were simulated with the logic against a

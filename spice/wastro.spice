@@ -1,8 +1,7 @@
 * WASTRO top level
 
 * ANALOG CORE
-* Control lines at vdda level in, vbe and vbe5 out. The complements segb and binb are
-* brought out of the shifters but the DAC switches on the true lines alone.
+* Control lines at vdda level in, vbe and vbe5 out.
 .subckt wastro_analog vdda vss ux0 ux1 ux2 ux3 ux4 ux5 uxb0 uxb1 uxb2 uxb3 uxb4 uxb5 sx sxb
 + seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14
 + segb0 segb1 segb2 segb3 segb4 segb5 segb6 segb7 segb8 segb9 segb10 segb11 segb12 segb13 segb14
@@ -15,7 +14,8 @@ xopamp vdda vss loop_b loop_a vbp vbp vbpc wastro_opamp
 xstartup vdda vss vbp wastro_startup
 
 * unit bias
-xdac vdda vss vbp vbpc seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 bin0 bin1 bin2 bin3 bin4 vbu vbuc wastro_trim_dac
+xdac vdda vss vbp vbpc seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 bin0 bin1 bin2 bin3 bin4
++ segb0 segb1 segb2 segb3 segb4 segb5 segb6 segb7 segb8 segb9 segb10 segb11 segb12 segb13 segb14 binb0 binb1 binb2 binb3 binb4 vbu vbuc wastro_trim_dac
 
 * units, sides and chopper
 xarray vdda vss vbu vbuc ux0 ux1 ux2 ux3 ux4 ux5 uxb0 uxb1 uxb2 uxb3 uxb4 uxb5 x xm y ym emitters wastro_array
@@ -71,6 +71,26 @@ xwire_bin1 bin1 vss cparasitic c=30f
 xwire_bin2 bin2 vss cparasitic c=30f
 xwire_bin3 bin3 vss cparasitic c=30f
 xwire_bin4 bin4 vss cparasitic c=30f
+xwire_segb0 segb0 vss cparasitic c=30f
+xwire_segb1 segb1 vss cparasitic c=30f
+xwire_segb2 segb2 vss cparasitic c=30f
+xwire_segb3 segb3 vss cparasitic c=30f
+xwire_segb4 segb4 vss cparasitic c=30f
+xwire_segb5 segb5 vss cparasitic c=30f
+xwire_segb6 segb6 vss cparasitic c=30f
+xwire_segb7 segb7 vss cparasitic c=30f
+xwire_segb8 segb8 vss cparasitic c=30f
+xwire_segb9 segb9 vss cparasitic c=30f
+xwire_segb10 segb10 vss cparasitic c=30f
+xwire_segb11 segb11 vss cparasitic c=30f
+xwire_segb12 segb12 vss cparasitic c=30f
+xwire_segb13 segb13 vss cparasitic c=30f
+xwire_segb14 segb14 vss cparasitic c=30f
+xwire_binb0 binb0 vss cparasitic c=30f
+xwire_binb1 binb1 vss cparasitic c=30f
+xwire_binb2 binb2 vss cparasitic c=30f
+xwire_binb3 binb3 vss cparasitic c=30f
+xwire_binb4 binb4 vss cparasitic c=30f
 .ends wastro_analog
 
 * MACRO

@@ -28,6 +28,26 @@ C {ipin.sym} -400 -1000 0 0 {name=p21 lab=bin1}
 C {ipin.sym} -400 -980 0 0 {name=p22 lab=bin2}
 C {ipin.sym} -400 -960 0 0 {name=p23 lab=bin3}
 C {ipin.sym} -400 -940 0 0 {name=p24 lab=bin4}
+C {ipin.sym} -250 -1400 0 0 {name=p40 lab=segb0}
+C {ipin.sym} -250 -1380 0 0 {name=p41 lab=segb1}
+C {ipin.sym} -250 -1360 0 0 {name=p42 lab=segb2}
+C {ipin.sym} -250 -1340 0 0 {name=p43 lab=segb3}
+C {ipin.sym} -250 -1320 0 0 {name=p44 lab=segb4}
+C {ipin.sym} -250 -1300 0 0 {name=p45 lab=segb5}
+C {ipin.sym} -250 -1280 0 0 {name=p46 lab=segb6}
+C {ipin.sym} -250 -1260 0 0 {name=p47 lab=segb7}
+C {ipin.sym} -250 -1240 0 0 {name=p48 lab=segb8}
+C {ipin.sym} -250 -1220 0 0 {name=p49 lab=segb9}
+C {ipin.sym} -250 -1200 0 0 {name=p50 lab=segb10}
+C {ipin.sym} -250 -1180 0 0 {name=p51 lab=segb11}
+C {ipin.sym} -250 -1160 0 0 {name=p52 lab=segb12}
+C {ipin.sym} -250 -1140 0 0 {name=p53 lab=segb13}
+C {ipin.sym} -250 -1120 0 0 {name=p54 lab=segb14}
+C {ipin.sym} -250 -1100 0 0 {name=p55 lab=binb0}
+C {ipin.sym} -250 -1080 0 0 {name=p56 lab=binb1}
+C {ipin.sym} -250 -1060 0 0 {name=p57 lab=binb2}
+C {ipin.sym} -250 -1040 0 0 {name=p58 lab=binb3}
+C {ipin.sym} -250 -1020 0 0 {name=p59 lab=binb4}
 C {opin.sym} -400 -920 0 0 {name=p25 lab=vbu}
 C {opin.sym} -400 -900 0 0 {name=p26 lab=vbuc}
 T {REFERENCE COPY OF VBP} 0 -700 0 0 0.3 0.3 {}
@@ -357,3 +377,111 @@ C {lab_pin.sym} 2980 -400 0 0 {name=l238 lab=kick}
 C {lab_pin.sym} 3020 -430 0 1 {name=l239 lab=vdda}
 C {lab_pin.sym} 3020 -400 0 1 {name=l240 lab=vdda}
 T {a few uA into vcn until the DAC conducts} 3040 -445 0 0 0.2 0.2 {}
+T {CURRENT STEERING: an idle source runs into dump, so its drain never moves} 2700 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -640 0 0 {name=MSDUMPSEG0 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -670 0 1 {name=ld0a lab=dump}
+C {lab_pin.sym} 2680 -640 0 0 {name=ld0b lab=segb0}
+C {lab_pin.sym} 2720 -610 0 1 {name=ld0c lab=nseg0}
+C {lab_pin.sym} 2720 -640 0 1 {name=ld0d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2960 -640 0 0 {name=MSDUMPSEG1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 -670 0 1 {name=ld1a lab=dump}
+C {lab_pin.sym} 2940 -640 0 0 {name=ld1b lab=segb1}
+C {lab_pin.sym} 2980 -610 0 1 {name=ld1c lab=nseg1}
+C {lab_pin.sym} 2980 -640 0 1 {name=ld1d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3220 -640 0 0 {name=MSDUMPSEG2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3240 -670 0 1 {name=ld2a lab=dump}
+C {lab_pin.sym} 3200 -640 0 0 {name=ld2b lab=segb2}
+C {lab_pin.sym} 3240 -610 0 1 {name=ld2c lab=nseg2}
+C {lab_pin.sym} 3240 -640 0 1 {name=ld2d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 -640 0 0 {name=MSDUMPSEG3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3500 -670 0 1 {name=ld3a lab=dump}
+C {lab_pin.sym} 3460 -640 0 0 {name=ld3b lab=segb3}
+C {lab_pin.sym} 3500 -610 0 1 {name=ld3c lab=nseg3}
+C {lab_pin.sym} 3500 -640 0 1 {name=ld3d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3740 -640 0 0 {name=MSDUMPSEG4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3760 -670 0 1 {name=ld4a lab=dump}
+C {lab_pin.sym} 3720 -640 0 0 {name=ld4b lab=segb4}
+C {lab_pin.sym} 3760 -610 0 1 {name=ld4c lab=nseg4}
+C {lab_pin.sym} 3760 -640 0 1 {name=ld4d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -500 0 0 {name=MSDUMPSEG5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -530 0 1 {name=ld5a lab=dump}
+C {lab_pin.sym} 2680 -500 0 0 {name=ld5b lab=segb5}
+C {lab_pin.sym} 2720 -470 0 1 {name=ld5c lab=nseg5}
+C {lab_pin.sym} 2720 -500 0 1 {name=ld5d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2960 -500 0 0 {name=MSDUMPSEG6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 -530 0 1 {name=ld6a lab=dump}
+C {lab_pin.sym} 2940 -500 0 0 {name=ld6b lab=segb6}
+C {lab_pin.sym} 2980 -470 0 1 {name=ld6c lab=nseg6}
+C {lab_pin.sym} 2980 -500 0 1 {name=ld6d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3220 -500 0 0 {name=MSDUMPSEG7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3240 -530 0 1 {name=ld7a lab=dump}
+C {lab_pin.sym} 3200 -500 0 0 {name=ld7b lab=segb7}
+C {lab_pin.sym} 3240 -470 0 1 {name=ld7c lab=nseg7}
+C {lab_pin.sym} 3240 -500 0 1 {name=ld7d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 -500 0 0 {name=MSDUMPSEG8 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3500 -530 0 1 {name=ld8a lab=dump}
+C {lab_pin.sym} 3460 -500 0 0 {name=ld8b lab=segb8}
+C {lab_pin.sym} 3500 -470 0 1 {name=ld8c lab=nseg8}
+C {lab_pin.sym} 3500 -500 0 1 {name=ld8d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3740 -500 0 0 {name=MSDUMPSEG9 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3760 -530 0 1 {name=ld9a lab=dump}
+C {lab_pin.sym} 3720 -500 0 0 {name=ld9b lab=segb9}
+C {lab_pin.sym} 3760 -470 0 1 {name=ld9c lab=nseg9}
+C {lab_pin.sym} 3760 -500 0 1 {name=ld9d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -360 0 0 {name=MSDUMPSEG10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -390 0 1 {name=ld10a lab=dump}
+C {lab_pin.sym} 2680 -360 0 0 {name=ld10b lab=segb10}
+C {lab_pin.sym} 2720 -330 0 1 {name=ld10c lab=nseg10}
+C {lab_pin.sym} 2720 -360 0 1 {name=ld10d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2960 -360 0 0 {name=MSDUMPSEG11 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 -390 0 1 {name=ld11a lab=dump}
+C {lab_pin.sym} 2940 -360 0 0 {name=ld11b lab=segb11}
+C {lab_pin.sym} 2980 -330 0 1 {name=ld11c lab=nseg11}
+C {lab_pin.sym} 2980 -360 0 1 {name=ld11d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3220 -360 0 0 {name=MSDUMPSEG12 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3240 -390 0 1 {name=ld12a lab=dump}
+C {lab_pin.sym} 3200 -360 0 0 {name=ld12b lab=segb12}
+C {lab_pin.sym} 3240 -330 0 1 {name=ld12c lab=nseg12}
+C {lab_pin.sym} 3240 -360 0 1 {name=ld12d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 -360 0 0 {name=MSDUMPSEG13 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3500 -390 0 1 {name=ld13a lab=dump}
+C {lab_pin.sym} 3460 -360 0 0 {name=ld13b lab=segb13}
+C {lab_pin.sym} 3500 -330 0 1 {name=ld13c lab=nseg13}
+C {lab_pin.sym} 3500 -360 0 1 {name=ld13d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3740 -360 0 0 {name=MSDUMPSEG14 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3760 -390 0 1 {name=ld14a lab=dump}
+C {lab_pin.sym} 3720 -360 0 0 {name=ld14b lab=segb14}
+C {lab_pin.sym} 3760 -330 0 1 {name=ld14c lab=nseg14}
+C {lab_pin.sym} 3760 -360 0 1 {name=ld14d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -220 0 0 {name=MSDUMPBIN0 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -250 0 1 {name=ld15a lab=dump}
+C {lab_pin.sym} 2680 -220 0 0 {name=ld15b lab=binb0}
+C {lab_pin.sym} 2720 -190 0 1 {name=ld15c lab=nbin0}
+C {lab_pin.sym} 2720 -220 0 1 {name=ld15d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2960 -220 0 0 {name=MSDUMPBIN1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 -250 0 1 {name=ld16a lab=dump}
+C {lab_pin.sym} 2940 -220 0 0 {name=ld16b lab=binb1}
+C {lab_pin.sym} 2980 -190 0 1 {name=ld16c lab=nbin1}
+C {lab_pin.sym} 2980 -220 0 1 {name=ld16d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3220 -220 0 0 {name=MSDUMPBIN2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3240 -250 0 1 {name=ld17a lab=dump}
+C {lab_pin.sym} 3200 -220 0 0 {name=ld17b lab=binb2}
+C {lab_pin.sym} 3240 -190 0 1 {name=ld17c lab=nbin2}
+C {lab_pin.sym} 3240 -220 0 1 {name=ld17d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 -220 0 0 {name=MSDUMPBIN3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3500 -250 0 1 {name=ld18a lab=dump}
+C {lab_pin.sym} 3460 -220 0 0 {name=ld18b lab=binb3}
+C {lab_pin.sym} 3500 -190 0 1 {name=ld18c lab=nbin3}
+C {lab_pin.sym} 3500 -220 0 1 {name=ld18d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3740 -220 0 0 {name=MSDUMPBIN4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3760 -250 0 1 {name=ld19a lab=dump}
+C {lab_pin.sym} 3720 -220 0 0 {name=ld19b lab=binb4}
+C {lab_pin.sym} 3760 -190 0 1 {name=ld19c lab=nbin4}
+C {lab_pin.sym} 3760 -220 0 1 {name=ld19d lab=vss}
+T {same as the MSW switches} 2740 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -1000 0 0 {name=MCASDUMP l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -1030 0 1 {name=ldc1 lab=vdda}
+C {lab_pin.sym} 2680 -1000 0 0 {name=ldc2 lab=vcn}
+C {lab_pin.sym} 2720 -970 0 1 {name=ldc3 lab=dump}
+C {lab_pin.sym} 2720 -1000 0 1 {name=ldc4 lab=vss}
+T {copy of MCAS: dump sits at the voltage of sum} 2740 -1045 0 0 0.2 0.2 {}
