@@ -38,8 +38,8 @@ rtrim6 trim6 vss 1k
 rtrim7 logic_supply trim7 1k
 rtrim8 trim8 vss 1k
 
-* runs 40 us past the end of the ramp
-.tran 10n {ramp+40u}
+* runs 40 us past the end of the ramp; a 1 us ramp needs steps of 5 ns at most, see the design notes
+.tran 10n {ramp+40u} 0 {min(ramp/200, 10n)}
 
 .control
 set num_threads=1

@@ -22,12 +22,13 @@ xadc1 vbe vss cap_cmim w=40u l=25u m=1
 xadc2 vbe5 vss cap_cmim w=40u l=25u m=1
 
 * CONTROLLER
-* 50 MHz clock with 0.2 ns edges; step is high for one clock period every 2 us.
-vclk clk_drive 0 pulse(0 {vddd} 10n 0.2n 0.2n 9.8n 20n)
+* One state per 2 us clock period with step held high, 0.2 ns edges through 100 Ohm. The vdda
+* current follows the state rate, not the clock, so the vddd figure beside it is at 0.5 MHz.
+vclk clk_drive 0 pulse(0 {vddd} 1u 0.2n 0.2n 0.9996u 2u)
 rclk clk_drive clk 100
 vreset reset_drive 0 pwl(0 0 0.5u 0 0.5002u {vddd})
 rreset reset_drive rst_n 100
-vstep step_drive 0 pulse(0 {vddd} 1.995u 0.2n 0.2n 19.8n 2u)
+vstep step_drive 0 dc {vddd}
 rstep step_drive step 100
 
 * TRIM CODE 256 (trim8 high)
@@ -41,10 +42,10 @@ rtrim6 trim6 vss 1k
 rtrim7 trim7 vss 1k
 rtrim8 logic_supply trim8 1k
 
-* two whole states, each opened by a step, after the reset has been released
-.tran 5n 7.9u
-.meas tran idd_ua avg par('-1e6*i(vsupply)') from=3.9u to=7.9u
-.meas tran idd_logic_ua avg par('-1e6*i(vlogic)') from=3.9u to=7.9u
+* two whole states with their state changes at 7 and 9 us, after the reset has been released
+.tran 5n 9.9u
+.meas tran idd_ua avg par('-1e6*i(vsupply)') from=5.9u to=9.9u
+.meas tran idd_logic_ua avg par('-1e6*i(vlogic)') from=5.9u to=9.9u
 
 .control
 set num_threads=1

@@ -84,6 +84,16 @@ Whole circuit
   sensor run at tt passes every edge. Every simulation also runs with gmin = 1e-12 and
   rshunt = 1e12 (3 pA at 3.3 V), which removed the singular-matrix warnings of the array's dummy
   npn13G2, whose terminals all sit on vss.
+- In the signoff run at commit 3d71013, two of the twelve startup runs (tt and fast_hot, -40 C,
+  1 us ramp) stopped 0.27 us after the ramp with the same 1e-20 s timestep in the bias core's
+  npn13G2. Self-heating off and the trapezoidal method stopped at the same place or earlier. A
+  step limit of 5 ns carried the tt run through (settle_us 4.2), so the startup bench limits the
+  step to ramp/200, at most 10 ns.
+- The supply bench first ran the logic at 50 MHz with a step strobe every 2 us. The run had not
+  finished 8 us after 25 minutes, and was stopped. At 5 MHz with strobes it stopped at the third
+  state change with the 6e-21 s timestep in an npn13G2 of the array. The bench now clocks one state
+  per 2 us period with step held high, as the sensor bench does. The vdda current follows the state
+  rate, not the clock, and the vddd current beside it is the figure at 0.5 MHz.
 - The series-resistor correction of the NF term (S1 of the design review) scales with the unit
   current, so it holds at code 175 and moves with the trim code. At tt the dVBE error is +1.1 %
   at k = 0.52 and -2.1 % at k = 1.92 (27 C). The trim script predicts this term from the reading

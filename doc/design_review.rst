@@ -22,22 +22,26 @@ already in the circuit.
      - high
      - The state advances on a clk edge only while step is high. The controller keeps a state for
        2 us or more, and clk stays at 50 MHz.
-     - supply bench (sequencer stepping at 50 MHz with a step strobe every 2 us). The sensor run at
-       slow_cold with 50 MHz strobes against one state per 2 us clock belongs to the crossing runs.
+     - supply bench (sequencer stepping one state per 2 us, clock at 0.5 MHz). The run at slow_cold
+       with 50 MHz clock and step strobes, against one state per 2 us clock, is a crossing run and
+       has not been run: the transistor-level logic at 50 MHz took over 25 minutes for 8 us.
    * - R2
      - A reading averaged over the whole rotation picks up the charge moved at each state change and
        the skew between chopper and unit switches, which differs by corner and escapes the trim.
      - high
      - The reading is the mean of the six settled states, sampled in the last 0.5 us of each.
        unit_x and side_x leave registers on the same clock edge.
-     - sensor bench prints rotation_vs_settled_pct beside error_c at every corner.
+     - sensor bench prints rotation_vs_settled_pct beside error_c at every corner. The signoff run
+       at commit 3d71013 shows the whole-rotation mean 0.57 to 1.09 % below the settled one, mostly
+       the settling after each state change, so the two never agree to 0.02 %.
    * - R3
      - A supply that ends at exactly 3.0 V behind any resistance never crosses 3.0 V, so a settle
        time taken from that crossing is void at slow_cold.
      - high
      - t0 = ramp * 3.0 / vdd from the deck's own parameters; settle_us is 0 when dVBE is already
        inside the band at t0.
-     - tests/test_settle.py (a 3.0 V supply behind 1 ohm), startup bench at slow_cold in CI.
+     - tests/test_settle.py (a 3.0 V supply behind 1 ohm), startup bench at every corner in CI
+       (slow_cold, 100 us ramp: t0 = 100 us, settle_us = 0).
    * - R4
      - With vdda up and vddd absent, cross-coupled level shifters settle by their own mismatch and
        most patterns give no 1:5 split.
@@ -62,12 +66,14 @@ already in the circuit.
      - medium
      - 9 bits, k = 0.52 + code/365, upper four bits decoded into 15 unary segments, lower five
        binary.
-     - trim bench (trim_step row), all 512 codes at every corner over 10 samples.
+     - trim bench (trim_step row), all 512 codes at every corner over 10 samples: 0.056 to 0.071 C
+       in the signoff run at commit 3d71013 (schematic).
    * - R8
      - The DAC's matched gate area on vbp would slow the loop to the edge of the start-up limit.
      - medium
      - The DAC mirrors vbp once into its own reference device.
-     - startup bench at slow_cold, 1 us ramp, with the whole DAC.
+     - startup bench at slow_cold, 1 us ramp, with the whole DAC: 4.9 us at -40 C and 6.0 us at
+       125 C (schematic).
    * - R9
      - The level shifter's worst case (ss, -40 C, vddd 1.08 V against vdda 3.6 V) is in no
        locked corner.
@@ -88,7 +94,8 @@ already in the circuit.
      - medium
      - Start-up runs stop 40 us after the ramp, sensor runs start from an operating point, model
        samples use block operating points only.
-     - CI prints each bench's wall time.
+     - CI prints each bench's wall time (scripts/bench_times.py). The signoff run at commit 3d71013
+       took 26 minutes on 8 cores, with startup the longest bench.
    * - R12
      - With NF = 1.018 and TNF = 1.5e-4/K an ideal npn13G2 pair reads +0.78 %, +1.8 % and +3.3 % above
        (kT/q) ln 5 at -40, 27 and 125 C, beyond the +-0.5 % of dvbe_error.
@@ -108,7 +115,7 @@ already in the circuit.
        above both on the 1-unit side and vbe5 between them on the 5-unit side, so no tap carries
        current and dVBE gains I (4 Rppd - Rsil). The trim script takes the code dependence of
        this term into account.
-     - dem_op (dvbe_error row) at every corner and temperature.
+     - dem_op (dvbe_error row) at every corner and temperature: -0.25 to +0.34 % (schematic).
    * - S2
      - settle_us compared dVBE only with its own final value, so a loop that never starts, or one
        that latches at a wrong current, can print 0 us.
