@@ -63,29 +63,25 @@ The reading is the mean of the six settled states, each sampled in its last 0.5 
 ## Results
 
 Every figure below is from schematic simulation (no block is drawn yet), made by the sign-off
-command's own runs: `signoff run signoff/wastro.toml` at commit 3d71013, whose circuits are the ones
-here, and `signoff sim signoff/wastro.toml supply --corner tt` and a hand-run of the
-startup bench with 5 ns steps for the two rows that changed after that run. CI runs the whole
-sign-off again and prints its table. No figure comes from the model or an extracted layout yet.
+command's own run, `signoff run signoff/wastro.toml`, in the CI run of a clean clone at commit
+8b0886f (29 minutes on 8 cores). No figure comes from the model or an extracted layout yet.
 
 | row | limit | figure | where | status |
 | --- | --- | --- | --- | --- |
 | dvbe_sigma | 0.2 % or less | 0.093 % | tt, 30 mismatch samples | met on the schematic |
 | dvbe_error | within 0.5 % | -0.25 to +0.34 % | 9 corner and temperature runs | met on the schematic |
-| phase_margin | 55 deg or more | 85.3 to 86.2 deg, crossover 0.58 to 0.75 MHz | 9 runs | met on the schematic |
-| startup | 20 us or less | 0 to 6.0 us (10 runs); 4.2 us at tt, -40 C, 1 us ramp (hand-run) | 12 runs | see below |
+| phase_margin | 55 deg or more | 85.3 to 86.2 deg, crossover 0.57 to 0.74 MHz | 9 runs | met on the schematic |
+| startup | 20 us or less | 0 to 5.96 us | 3 corners, -40 and 125 C, 1 and 100 us ramps | met on the schematic |
 | supply_current | 25 uA or less | 16.4 uA (vddd 0.31 uA with a 0.5 MHz clock) | tt, code 256 | met on the schematic |
-| trim_step | 0.1 C or less | 0.056 to 0.071 C | 3 corners, 10 samples each | met on the schematic |
+| trim_step | 0.1 C or less | 0.056 to 0.071 C | 3 corners at 27 C, 10 samples each | met on the schematic |
 | main_typical | within 2 C | -0.070 to -0.003 C | tt, -40 and 125 C | met on the schematic |
 | main_corners | within 2 C | -0.18 to +0.26 C | 3 corners, -40 and 125 C | met on the schematic |
 | inaccuracy, inaccuracy_stretch, trim_range, model_agreement | | not built | | pending |
 | logic_bench, logic_reset, flow rows | | not built | | pending |
 
-In the sign-off run two of the twelve startup runs (tt and fast_hot, -40 C, 1 us ramp) stopped with
-a timestep too small in an npn13G2, and the startup bench now limits the step to 5 ns on a 1 us
-ramp (design notes, Whole circuit). The sensor bench also prints the whole-rotation mean of dVBE
-beside the settled one: it lies 0.57 to 1.09 % lower, from the settling after each state change,
-which is why the reading uses the settled states.
+The sensor bench also prints the whole-rotation mean of dVBE beside the settled one. It lies 0.57
+to 1.09 % lower, from the settling after each state change, which is why the reading uses the
+settled states.
 
 ## Tools
 
@@ -95,12 +91,15 @@ signed off. SIGNOFF OPEN means that every miss stands in signoff/pending with it
 needs ngspice, xschem, Yosys (with read_slang) and the IHP SG13G2 kit under $PDK_ROOT, as the
 machine provides them, and pytest, which the CI script installs.
 
-On a fresh machine:
+On a fresh machine, set up and test with:
 
 ```
-bash .ci/run      # installs what it needs, builds, tests, runs signoff
-make test         # unit tests and signoff run on every configuration
+python3 -m pip install pytest && make    # the unit-test runner, then netlists and synthesised logic
+make test                                # unit tests, then signoff run on every configuration
 ```
+
+`bash .ci/run` does both in a clean clone, installs make and rsync from Debian where they are
+missing, prints signoff/pending and the wall time of each bench.
 
 Other targets: `make` builds the xschem netlists and the synthesised logic, `make sensor` runs the
 whole macro at the typical corner and prints VBE, dVBE per state, the six-state mean, mu and the
