@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each note says what failed, why, and what was changed. Runs named here are schematic simulations
-at the corner given, unless a note says otherwise.
+Each note says what failed, why, and what was changed. Every figure here is from schematic
+simulation. Figures in the block notes come from each block's own testbenches with a stand-in
+bias, which were run by hand while the block was designed and are not kept in the repository.
+Figures from the repository's benches name the bench or the sign-off run.
 
 Bias loop
 ---------

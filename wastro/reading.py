@@ -4,9 +4,6 @@ import math
 
 from . import constants
 
-BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
-KELVIN = 273.15
-
 
 def mu(vbe, dvbe, alpha=None):
     """The ratio alpha*dVBE / (VBE + alpha*dVBE) that the ADC forms."""
@@ -30,7 +27,3 @@ def mu_at(celsius, coefficients=None):
     root = math.sqrt(second * second - 4 * third * (first - celsius))
     candidates = [(-second + root) / (2 * third), (-second - root) / (2 * third)]
     return min(candidates, key=lambda value: abs(value - constants.MU_27))
-
-
-def thermal_voltage(celsius):
-    return BOLTZMANN_OVER_Q * (celsius + KELVIN)

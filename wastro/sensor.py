@@ -97,7 +97,7 @@ def main(argv=None):
         folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="wastro_sensor_"))
         header = "* sensor\n" + "\n".join(simulate.header_lines(folder))
 
-        vbe27, dvbe27, rotation27, states27 = read_at(header, trim.TRIM_CELSIUS, trim.constants.CODE_READ, corner, folder, "trim27")
+        vbe27, dvbe27, _, _ = read_at(header, trim.TRIM_CELSIUS, trim.constants.CODE_READ, corner, folder, "trim27")
         code = trim.code_for(vbe27, dvbe27)
         vbe, dvbe, rotation, states = read_at(header, temp, code, corner, folder, "read")
     except (simulate.SimulationError, ValueError) as error:
