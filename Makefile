@@ -5,12 +5,14 @@ LOGIC_PORTS := clk rst_n step trim state first unit_x unit_x0_n side_x_n seg bin
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
+PYTHON_EXE ?= /opt/eda/bin/python3
+GDS := build/gds/wastro_array.gds build/gds/wastro_opamp.gds build/gds/wastro_bias.gds build/gds/wastro_startup.gds
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic sensor constants test unit signoff clean
+.PHONY: all netlists logic layout crossings sensor constants test unit signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +31,20 @@ build/logic/wastro_logic.json: $(RTL) scripts/synth.tcl
 
 build/logic/wastro_logic.spice: build/logic/wastro_logic.json scripts/logic_spice.py Makefile
 	$(PYTHON) scripts/logic_spice.py --ports '$(LOGIC_PORTS)' $< $@
+
+# LAYOUT
+# The scripts place the kit's own PCells, so they need the klayout module of the EDA Python.
+layout: $(GDS)
+
+build/gds/wastro_array.gds: layout/wastro_array.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/wastro_array.py $(@D)
+
+build/gds/wastro_opamp.gds build/gds/wastro_bias.gds build/gds/wastro_startup.gds &: layout/wastro_loop.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/wastro_loop.py $(@D)
+
+include benches/crossings/crossings.mk
 
 sensor: all
 	$(PYTHON) -m wastro.sensor --verbose

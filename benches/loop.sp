@@ -1,9 +1,5 @@
 WASTRO bias loop gain with a Tian probe at vbp
 .param vdd=3.3
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.lib cornerHBT.lib hbt_typ
 
 * SUPPLY
 Vsupply supply 0 {vdd}
@@ -26,11 +22,6 @@ XMdacref dacref dacref 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1
 
 * OPERATING POINT HINT
 .nodeset v(vbp)={vdd-1.2} v(vbpc)={vdd-2.1}
-
-* WIRE LOADS
-* estimated until the loop is drawn
-xwire_vbp vbp 0 cparasitic c=40f
-xwire_vbpc vbpc 0 cparasitic c=40f
 
 .control
 set num_threads=1

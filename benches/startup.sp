@@ -38,8 +38,11 @@ rtrim6 trim6 vss 1k
 rtrim7 logic_supply trim7 1k
 rtrim8 trim8 vss 1k
 
-* runs 40 us past the end of the ramp; a 1 us ramp needs steps of 5 ns at most, see the design notes
-.tran 10n {ramp+40u} 0 {min(ramp/200, 10n)}
+* stops 25 us after vdda reaches 3.0 V
+* Backward Euler, because second-order gear stops on the npn13G2 junction charges during power-up
+* (design notes); tt, -40 C, 100 us ramp stopped at 61 us even with the 10 ns limit.
+.option maxord=1
+.tran 10n {ramp*3.0/vdd+25u} 0 {min(ramp/200, 10n)}
 
 .control
 set num_threads=1

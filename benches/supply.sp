@@ -43,13 +43,17 @@ rtrim7 trim7 vss 1k
 rtrim8 logic_supply trim8 1k
 
 * two whole states with their state changes at 7 and 9 us, after the reset has been released
+* The averages are taken in the control block, because batch .meas lines beside a run command
+* make ngspice simulate the transient twice.
 .tran 5n 9.9u
-.meas tran idd_ua avg par('-1e6*i(vsupply)') from=5.9u to=9.9u
-.meas tran idd_logic_ua avg par('-1e6*i(vlogic)') from=5.9u to=9.9u
 
 .control
 set num_threads=1
 run
+let idd = -1e6 * i(vsupply)
+let idd_logic = -1e6 * i(vlogic)
+meas tran idd_ua avg idd from=5.9u to=9.9u
+meas tran idd_logic_ua avg idd_logic from=5.9u to=9.9u
 .endc
 
 .end

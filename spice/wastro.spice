@@ -27,14 +27,10 @@ xstrap emitters vss Rparasitic r=0.5
 xsense emitters vss_sense Rparasitic r=2
 
 * wire loads, estimated from the floorplan
-xwire_vbp vbp vss cparasitic c=40f
-xwire_vbpc vbpc vss cparasitic c=40f
+* Only the runs between blocks are estimated. vbp, vbpc and the array's taps x, xm, y and ym
+* lie inside the drawn loop and array, whose extracted netlists carry them.
 xwire_vbu vbu vss cparasitic c=60f
 xwire_vbuc vbuc vss cparasitic c=60f
-xwire_x x vss cparasitic c=15f
-xwire_xm xm vss cparasitic c=10f
-xwire_y y vss cparasitic c=15f
-xwire_ym ym vss cparasitic c=10f
 xwire_vbe vbe vss cparasitic c=60f
 xwire_vbe5 vbe5 vss cparasitic c=60f
 xwire_ux0 ux0 vss cparasitic c=25f

@@ -58,3 +58,56 @@ def test_reading_round_trip(plain_constants):
     ratio = reading.mu(0.3996002, 0.040)
     assert math.isclose(reading.temperature(ratio), 27.0, abs_tol=1e-3)
     assert math.isclose(reading.mu_at(27.0), ratio, rel_tol=1e-6)
+
+
+def curved_part(extra_volts_per_k2):
+    """A part whose VBE moves with the code beyond the prediction (k = k175 exactly at 175)."""
+    k175 = trim.gain(175)
+
+    def read(code):
+        k = trim.gain(code)
+        vbe = 0.4046002 + constants.N_VT_27 * math.log(k / k175) + extra_volts_per_k2 * (k - k175) ** 2
+        return vbe, 0.040
+
+    return read
+
+
+def residual(read, code):
+    """Reading error at 27 C with the code applied, and half the step to the next code."""
+    error = reading.temperature(reading.mu(*read(code))) - trim.TRIM_CELSIUS
+    step = abs(reading.temperature(reading.mu(*read(code + 1))) - reading.temperature(reading.mu(*read(code))))
+    return error, step / 2
+
+
+def test_second_reading_far_from_nominal(plain_constants):
+    # 5 mV of VBE too high needs a code near 110, where the curvature fools the first prediction
+    read = curved_part(0.004)
+    first, final = trim.code_from_readings(read)
+    error, half_step = residual(read, final)
+    assert 100 < final < 120
+    assert abs(error) <= half_step + 0.01
+    assert abs(residual(read, first)[0]) > half_step + 0.01
+
+
+def test_second_reading_above_nominal(plain_constants):
+    read = curved_part(-0.004)
+
+    def shifted(code):
+        vbe, dvbe = read(code)
+        return vbe - 0.010, dvbe
+
+    first, final = trim.code_from_readings(shifted)
+    error, half_step = residual(shifted, final)
+    assert final > 230
+    assert abs(error) <= half_step + 0.01
+    assert abs(residual(shifted, first)[0]) > half_step + 0.01
+
+
+def test_second_reading_at_nominal_keeps_the_code(plain_constants):
+    read = curved_part(0.004)
+
+    def nominal(code):
+        vbe, dvbe = read(code)
+        return vbe - 0.005, dvbe
+
+    assert trim.code_from_readings(nominal) == (175, 175)

@@ -1,4 +1,4 @@
-"""Whole-macro reading: trim at 27 C from one reading, then read at the run's temperature."""
+"""Whole-macro reading: trim at 27 C from two readings, then read at the run's temperature."""
 
 import argparse
 import os
@@ -97,8 +97,15 @@ def main(argv=None):
         folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="wastro_sensor_"))
         header = "* sensor\n" + "\n".join(simulate.header_lines(folder))
 
-        vbe27, dvbe27, _, _ = read_at(header, trim.TRIM_CELSIUS, trim.constants.CODE_READ, corner, folder, "trim27")
-        code = trim.code_for(vbe27, dvbe27)
+        readings = {}
+
+        def read27(code):
+            if code not in readings:
+                readings[code] = read_at(header, trim.TRIM_CELSIUS, code, corner, folder, f"trim27_code{code}")[:2]
+            return readings[code]
+
+        first_code, code = trim.code_from_readings(read27)
+        vbe27, dvbe27 = readings[trim.constants.CODE_READ]
         vbe, dvbe, rotation, states = read_at(header, temp, code, corner, folder, "read")
     except (simulate.SimulationError, ValueError) as error:
         print(f"sensor: {error}", file=sys.stderr)
@@ -111,6 +118,7 @@ def main(argv=None):
             print(f"state {state}: vbe = {states[state][0] * 1e3:.4f} mV, dvbe = {states[state][1] * 1e3:.4f} mV")
     print(f"trim_vbe_mv = {vbe27 * 1e3:.5f}")
     print(f"trim_dvbe_mv = {dvbe27 * 1e3:.5f}")
+    print(f"trim_code_first = {first_code}")
     print(f"trim_code = {code}")
     print(f"vbe_mv = {vbe * 1e3:.5f}")
     print(f"dvbe_mv = {dvbe * 1e3:.5f}")

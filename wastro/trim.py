@@ -45,6 +45,17 @@ def code_for(vbe, dvbe, code_read=None):
     return int(round((low + high) / 2))
 
 
+def code_from_readings(read):
+    """Production trim at 27 C: a reading at the nominal code, then a second one at the code it picks.
+
+    read(code) returns the six-state means (VBE, dVBE) with that code applied. The prediction from
+    the nominal code misses DAC nonlinearity and mismatch at codes far from it, so the final code
+    comes from the second reading, which is only a few codes away.
+    """
+    first = code_for(*read(constants.CODE_READ))
+    return first, code_for(*read(first), code_read=first)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim code from one reading at 27 C")
     parser.add_argument("--vbe", type=float, required=True, help="six-state mean of vbe - vss_sense, V")

@@ -26,144 +26,283 @@ C {iopin.sym} -400 -240 0 0 {name=p19 lab=y}
 C {iopin.sym} -400 -220 0 0 {name=p20 lab=ym}
 C {iopin.sym} -400 -200 0 0 {name=p21 lab=e}
 T {UNIT SOURCES AND STEERING} 0 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MU0 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {SECOND HALVES: every device is two W=1u halves, drawn 0 to 5 then 5 to 0 about the row centre} 0 -1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1300 0 0 {name=MU0B l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -1270 0 1 {name=l22b lab=cas0}
+C {lab_pin.sym} -20 -1300 0 0 {name=l23b lab=vbu}
+C {lab_pin.sym} 20 -1330 0 1 {name=l24b lab=vdda}
+C {lab_pin.sym} 20 -1300 0 1 {name=l25b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1180 0 0 {name=MC0B l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -1150 0 1 {name=l26b lab=unit0}
+C {lab_pin.sym} -20 -1180 0 0 {name=l27b lab=vbuc}
+C {lab_pin.sym} 20 -1210 0 1 {name=l28b lab=cas0}
+C {lab_pin.sym} 20 -1180 0 1 {name=l29b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} -60 -1040 0 0 {name=MSX0B l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -40 -1010 0 1 {name=l30b lab=x}
+C {lab_pin.sym} -80 -1040 0 0 {name=l31b lab=uxb0}
+C {lab_pin.sym} -40 -1070 0 1 {name=l32b lab=unit0}
+C {lab_pin.sym} -40 -1040 0 1 {name=l33b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 -1040 0 0 {name=MSY0B l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 -1010 0 1 {name=l34b lab=y}
+C {lab_pin.sym} 60 -1040 0 0 {name=l35b lab=ux0}
+C {lab_pin.sym} 100 -1070 0 1 {name=l36b lab=unit0}
+C {lab_pin.sym} 100 -1040 0 1 {name=l37b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -1300 0 0 {name=MU1B l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -1270 0 1 {name=l38b lab=cas1}
+C {lab_pin.sym} 280 -1300 0 0 {name=l39b lab=vbu}
+C {lab_pin.sym} 320 -1330 0 1 {name=l40b lab=vdda}
+C {lab_pin.sym} 320 -1300 0 1 {name=l41b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -1180 0 0 {name=MC1B l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -1150 0 1 {name=l42b lab=unit1}
+C {lab_pin.sym} 280 -1180 0 0 {name=l43b lab=vbuc}
+C {lab_pin.sym} 320 -1210 0 1 {name=l44b lab=cas1}
+C {lab_pin.sym} 320 -1180 0 1 {name=l45b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -1040 0 0 {name=MSX1B l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 -1010 0 1 {name=l46b lab=x}
+C {lab_pin.sym} 220 -1040 0 0 {name=l47b lab=uxb1}
+C {lab_pin.sym} 260 -1070 0 1 {name=l48b lab=unit1}
+C {lab_pin.sym} 260 -1040 0 1 {name=l49b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -1040 0 0 {name=MSY1B l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 -1010 0 1 {name=l50b lab=y}
+C {lab_pin.sym} 360 -1040 0 0 {name=l51b lab=ux1}
+C {lab_pin.sym} 400 -1070 0 1 {name=l52b lab=unit1}
+C {lab_pin.sym} 400 -1040 0 1 {name=l53b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -1300 0 0 {name=MU2B l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -1270 0 1 {name=l54b lab=cas2}
+C {lab_pin.sym} 580 -1300 0 0 {name=l55b lab=vbu}
+C {lab_pin.sym} 620 -1330 0 1 {name=l56b lab=vdda}
+C {lab_pin.sym} 620 -1300 0 1 {name=l57b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -1180 0 0 {name=MC2B l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -1150 0 1 {name=l58b lab=unit2}
+C {lab_pin.sym} 580 -1180 0 0 {name=l59b lab=vbuc}
+C {lab_pin.sym} 620 -1210 0 1 {name=l60b lab=cas2}
+C {lab_pin.sym} 620 -1180 0 1 {name=l61b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 -1040 0 0 {name=MSX2B l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 560 -1010 0 1 {name=l62b lab=x}
+C {lab_pin.sym} 520 -1040 0 0 {name=l63b lab=uxb2}
+C {lab_pin.sym} 560 -1070 0 1 {name=l64b lab=unit2}
+C {lab_pin.sym} 560 -1040 0 1 {name=l65b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -1040 0 0 {name=MSY2B l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 -1010 0 1 {name=l66b lab=y}
+C {lab_pin.sym} 660 -1040 0 0 {name=l67b lab=ux2}
+C {lab_pin.sym} 700 -1070 0 1 {name=l68b lab=unit2}
+C {lab_pin.sym} 700 -1040 0 1 {name=l69b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -1300 0 0 {name=MU3B l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -1270 0 1 {name=l70b lab=cas3}
+C {lab_pin.sym} 880 -1300 0 0 {name=l71b lab=vbu}
+C {lab_pin.sym} 920 -1330 0 1 {name=l72b lab=vdda}
+C {lab_pin.sym} 920 -1300 0 1 {name=l73b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -1180 0 0 {name=MC3B l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -1150 0 1 {name=l74b lab=unit3}
+C {lab_pin.sym} 880 -1180 0 0 {name=l75b lab=vbuc}
+C {lab_pin.sym} 920 -1210 0 1 {name=l76b lab=cas3}
+C {lab_pin.sym} 920 -1180 0 1 {name=l77b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -1040 0 0 {name=MSX3B l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 -1010 0 1 {name=l78b lab=x}
+C {lab_pin.sym} 820 -1040 0 0 {name=l79b lab=uxb3}
+C {lab_pin.sym} 860 -1070 0 1 {name=l80b lab=unit3}
+C {lab_pin.sym} 860 -1040 0 1 {name=l81b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -1040 0 0 {name=MSY3B l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 -1010 0 1 {name=l82b lab=y}
+C {lab_pin.sym} 960 -1040 0 0 {name=l83b lab=ux3}
+C {lab_pin.sym} 1000 -1070 0 1 {name=l84b lab=unit3}
+C {lab_pin.sym} 1000 -1040 0 1 {name=l85b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -1300 0 0 {name=MU4B l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -1270 0 1 {name=l86b lab=cas4}
+C {lab_pin.sym} 1180 -1300 0 0 {name=l87b lab=vbu}
+C {lab_pin.sym} 1220 -1330 0 1 {name=l88b lab=vdda}
+C {lab_pin.sym} 1220 -1300 0 1 {name=l89b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -1180 0 0 {name=MC4B l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -1150 0 1 {name=l90b lab=unit4}
+C {lab_pin.sym} 1180 -1180 0 0 {name=l91b lab=vbuc}
+C {lab_pin.sym} 1220 -1210 0 1 {name=l92b lab=cas4}
+C {lab_pin.sym} 1220 -1180 0 1 {name=l93b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -1040 0 0 {name=MSX4B l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 -1010 0 1 {name=l94b lab=x}
+C {lab_pin.sym} 1120 -1040 0 0 {name=l95b lab=uxb4}
+C {lab_pin.sym} 1160 -1070 0 1 {name=l96b lab=unit4}
+C {lab_pin.sym} 1160 -1040 0 1 {name=l97b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -1040 0 0 {name=MSY4B l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 -1010 0 1 {name=l98b lab=y}
+C {lab_pin.sym} 1260 -1040 0 0 {name=l99b lab=ux4}
+C {lab_pin.sym} 1300 -1070 0 1 {name=l100b lab=unit4}
+C {lab_pin.sym} 1300 -1040 0 1 {name=l101b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -1300 0 0 {name=MU5B l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -1270 0 1 {name=l102b lab=cas5}
+C {lab_pin.sym} 1480 -1300 0 0 {name=l103b lab=vbu}
+C {lab_pin.sym} 1520 -1330 0 1 {name=l104b lab=vdda}
+C {lab_pin.sym} 1520 -1300 0 1 {name=l105b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -1180 0 0 {name=MC5B l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -1150 0 1 {name=l106b lab=unit5}
+C {lab_pin.sym} 1480 -1180 0 0 {name=l107b lab=vbuc}
+C {lab_pin.sym} 1520 -1210 0 1 {name=l108b lab=cas5}
+C {lab_pin.sym} 1520 -1180 0 1 {name=l109b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -1040 0 0 {name=MSX5B l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -1010 0 1 {name=l110b lab=x}
+C {lab_pin.sym} 1420 -1040 0 0 {name=l111b lab=uxb5}
+C {lab_pin.sym} 1460 -1070 0 1 {name=l112b lab=unit5}
+C {lab_pin.sym} 1460 -1040 0 1 {name=l113b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -1040 0 0 {name=MSY5B l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 -1010 0 1 {name=l114b lab=y}
+C {lab_pin.sym} 1560 -1040 0 0 {name=l115b lab=ux5}
+C {lab_pin.sym} 1600 -1070 0 1 {name=l116b lab=unit5}
+C {lab_pin.sym} 1600 -1040 0 1 {name=l117b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MU0A l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 1 {name=l22 lab=cas0}
 C {lab_pin.sym} -20 -600 0 0 {name=l23 lab=vbu}
 C {lab_pin.sym} 20 -630 0 1 {name=l24 lab=vdda}
 C {lab_pin.sym} 20 -600 0 1 {name=l25 lab=vdda}
 T {L=8u: ro and matching} 60 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MC0 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MC0A l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -450 0 1 {name=l26 lab=unit0}
 C {lab_pin.sym} -20 -480 0 0 {name=l27 lab=vbuc}
 C {lab_pin.sym} 20 -510 0 1 {name=l28 lab=cas0}
 C {lab_pin.sym} 20 -480 0 1 {name=l29 lab=vdda}
 T {L=2u cascode: keeps the 1:5 ratio off the side voltages} 60 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -60 -340 0 0 {name=MSX0 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -60 -340 0 0 {name=MSX0A l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 -310 0 1 {name=l30 lab=x}
 C {lab_pin.sym} -80 -340 0 0 {name=l31 lab=uxb0}
 C {lab_pin.sym} -40 -370 0 1 {name=l32 lab=unit0}
 C {lab_pin.sym} -40 -340 0 1 {name=l33 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 80 -340 0 0 {name=MSY0 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 -340 0 0 {name=MSY0A l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 -310 0 1 {name=l34 lab=y}
 C {lab_pin.sym} 60 -340 0 0 {name=l35 lab=ux0}
 C {lab_pin.sym} 100 -370 0 1 {name=l36 lab=unit0}
 C {lab_pin.sym} 100 -340 0 1 {name=l37 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -600 0 0 {name=MU1 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -600 0 0 {name=MU1A l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -570 0 1 {name=l38 lab=cas1}
 C {lab_pin.sym} 280 -600 0 0 {name=l39 lab=vbu}
 C {lab_pin.sym} 320 -630 0 1 {name=l40 lab=vdda}
 C {lab_pin.sym} 320 -600 0 1 {name=l41 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -480 0 0 {name=MC1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -480 0 0 {name=MC1A l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -450 0 1 {name=l42 lab=unit1}
 C {lab_pin.sym} 280 -480 0 0 {name=l43 lab=vbuc}
 C {lab_pin.sym} 320 -510 0 1 {name=l44 lab=cas1}
 C {lab_pin.sym} 320 -480 0 1 {name=l45 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 -340 0 0 {name=MSX1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -340 0 0 {name=MSX1A l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -310 0 1 {name=l46 lab=x}
 C {lab_pin.sym} 220 -340 0 0 {name=l47 lab=uxb1}
 C {lab_pin.sym} 260 -370 0 1 {name=l48 lab=unit1}
 C {lab_pin.sym} 260 -340 0 1 {name=l49 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 380 -340 0 0 {name=MSY1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -340 0 0 {name=MSY1A l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 -310 0 1 {name=l50 lab=y}
 C {lab_pin.sym} 360 -340 0 0 {name=l51 lab=ux1}
 C {lab_pin.sym} 400 -370 0 1 {name=l52 lab=unit1}
 C {lab_pin.sym} 400 -340 0 1 {name=l53 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -600 0 0 {name=MU2 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -600 0 0 {name=MU2A l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -570 0 1 {name=l54 lab=cas2}
 C {lab_pin.sym} 580 -600 0 0 {name=l55 lab=vbu}
 C {lab_pin.sym} 620 -630 0 1 {name=l56 lab=vdda}
 C {lab_pin.sym} 620 -600 0 1 {name=l57 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -480 0 0 {name=MC2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -480 0 0 {name=MC2A l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -450 0 1 {name=l58 lab=unit2}
 C {lab_pin.sym} 580 -480 0 0 {name=l59 lab=vbuc}
 C {lab_pin.sym} 620 -510 0 1 {name=l60 lab=cas2}
 C {lab_pin.sym} 620 -480 0 1 {name=l61 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 540 -340 0 0 {name=MSX2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 -340 0 0 {name=MSX2A l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 -310 0 1 {name=l62 lab=x}
 C {lab_pin.sym} 520 -340 0 0 {name=l63 lab=uxb2}
 C {lab_pin.sym} 560 -370 0 1 {name=l64 lab=unit2}
 C {lab_pin.sym} 560 -340 0 1 {name=l65 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 -340 0 0 {name=MSY2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -340 0 0 {name=MSY2A l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -310 0 1 {name=l66 lab=y}
 C {lab_pin.sym} 660 -340 0 0 {name=l67 lab=ux2}
 C {lab_pin.sym} 700 -370 0 1 {name=l68 lab=unit2}
 C {lab_pin.sym} 700 -340 0 1 {name=l69 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -600 0 0 {name=MU3 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -600 0 0 {name=MU3A l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -570 0 1 {name=l70 lab=cas3}
 C {lab_pin.sym} 880 -600 0 0 {name=l71 lab=vbu}
 C {lab_pin.sym} 920 -630 0 1 {name=l72 lab=vdda}
 C {lab_pin.sym} 920 -600 0 1 {name=l73 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -480 0 0 {name=MC3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -480 0 0 {name=MC3A l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -450 0 1 {name=l74 lab=unit3}
 C {lab_pin.sym} 880 -480 0 0 {name=l75 lab=vbuc}
 C {lab_pin.sym} 920 -510 0 1 {name=l76 lab=cas3}
 C {lab_pin.sym} 920 -480 0 1 {name=l77 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 -340 0 0 {name=MSX3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -340 0 0 {name=MSX3A l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 -310 0 1 {name=l78 lab=x}
 C {lab_pin.sym} 820 -340 0 0 {name=l79 lab=uxb3}
 C {lab_pin.sym} 860 -370 0 1 {name=l80 lab=unit3}
 C {lab_pin.sym} 860 -340 0 1 {name=l81 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 -340 0 0 {name=MSY3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -340 0 0 {name=MSY3A l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 -310 0 1 {name=l82 lab=y}
 C {lab_pin.sym} 960 -340 0 0 {name=l83 lab=ux3}
 C {lab_pin.sym} 1000 -370 0 1 {name=l84 lab=unit3}
 C {lab_pin.sym} 1000 -340 0 1 {name=l85 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -600 0 0 {name=MU4 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -600 0 0 {name=MU4A l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -570 0 1 {name=l86 lab=cas4}
 C {lab_pin.sym} 1180 -600 0 0 {name=l87 lab=vbu}
 C {lab_pin.sym} 1220 -630 0 1 {name=l88 lab=vdda}
 C {lab_pin.sym} 1220 -600 0 1 {name=l89 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -480 0 0 {name=MC4 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -480 0 0 {name=MC4A l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -450 0 1 {name=l90 lab=unit4}
 C {lab_pin.sym} 1180 -480 0 0 {name=l91 lab=vbuc}
 C {lab_pin.sym} 1220 -510 0 1 {name=l92 lab=cas4}
 C {lab_pin.sym} 1220 -480 0 1 {name=l93 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -340 0 0 {name=MSX4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -340 0 0 {name=MSX4A l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 -310 0 1 {name=l94 lab=x}
 C {lab_pin.sym} 1120 -340 0 0 {name=l95 lab=uxb4}
 C {lab_pin.sym} 1160 -370 0 1 {name=l96 lab=unit4}
 C {lab_pin.sym} 1160 -340 0 1 {name=l97 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -340 0 0 {name=MSY4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -340 0 0 {name=MSY4A l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -310 0 1 {name=l98 lab=y}
 C {lab_pin.sym} 1260 -340 0 0 {name=l99 lab=ux4}
 C {lab_pin.sym} 1300 -370 0 1 {name=l100 lab=unit4}
 C {lab_pin.sym} 1300 -340 0 1 {name=l101 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -600 0 0 {name=MU5 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -600 0 0 {name=MU5A l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -570 0 1 {name=l102 lab=cas5}
 C {lab_pin.sym} 1480 -600 0 0 {name=l103 lab=vbu}
 C {lab_pin.sym} 1520 -630 0 1 {name=l104 lab=vdda}
 C {lab_pin.sym} 1520 -600 0 1 {name=l105 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -480 0 0 {name=MC5 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -480 0 0 {name=MC5A l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -450 0 1 {name=l106 lab=unit5}
 C {lab_pin.sym} 1480 -480 0 0 {name=l107 lab=vbuc}
 C {lab_pin.sym} 1520 -510 0 1 {name=l108 lab=cas5}
 C {lab_pin.sym} 1520 -480 0 1 {name=l109 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -340 0 0 {name=MSX5 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -340 0 0 {name=MSX5A l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -310 0 1 {name=l110 lab=x}
 C {lab_pin.sym} 1420 -340 0 0 {name=l111 lab=uxb5}
 C {lab_pin.sym} 1460 -370 0 1 {name=l112 lab=unit5}
 C {lab_pin.sym} 1460 -340 0 1 {name=l113 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -340 0 0 {name=MSY5 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -340 0 0 {name=MSY5A l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1600 -310 0 1 {name=l114 lab=y}
 C {lab_pin.sym} 1560 -340 0 0 {name=l115 lab=ux5}
 C {lab_pin.sym} 1600 -370 0 1 {name=l116 lab=unit5}
 C {lab_pin.sym} 1600 -340 0 1 {name=l117 lab=vdda}
 T {W=2u L=0.5u switches, well at vdda: source near 1.4 V, cascode keeps 0.77 V at slow_cold} -60 -280 0 0 0.2 0.2 {}
 T {NF CORRECTION} 0 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 -120 0 0 {name=RSX w=0.5e-6 l=175.7e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -150 0 1 {name=l118 lab=x}
-C {lab_pin.sym} 0 -90 0 1 {name=l119 lab=xm}
-T {2.43k rsil: its +3100 ppm/K drop cancels the NF and VER error} 60 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RPX w=4e-6 l=5.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -120 0 0 {name=RSX0 w=0.5e-6 l=43.925e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -150 0 1 {name=l118s0a lab=x}
+C {lab_pin.sym} 0 -90 0 1 {name=l118s0b lab=xs1}
+C {sg13g2_pr/rsil.sym} 100 -120 0 0 {name=RSX1 w=0.5e-6 l=43.925e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -150 0 1 {name=l118s1a lab=xs1}
+C {lab_pin.sym} 100 -90 0 1 {name=l118s1b lab=xs2}
+C {sg13g2_pr/rsil.sym} 200 -120 0 0 {name=RSX2 w=0.5e-6 l=43.925e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -150 0 1 {name=l118s2a lab=xs2}
+C {lab_pin.sym} 200 -90 0 1 {name=l118s2b lab=xs3}
+C {sg13g2_pr/rsil.sym} 300 -120 0 0 {name=RSX3 w=0.5e-6 l=43.925e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -150 0 1 {name=l118s3a lab=xs3}
+C {lab_pin.sym} 300 -90 0 1 {name=l118s3b lab=xm}
+T {2.43k rsil as four strips a side, interleaved with side Y in the drawn array: its +3100 ppm/K drop cancels the NF and VER error} 0 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RPX w=4e-6 l=5.22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l120 lab=xm}
 C {lab_pin.sym} 0 30 0 1 {name=l121 lab=xd}
-T {351 ohm rppd, W=4u so the contacts stay near 5 pct} 60 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 -120 0 0 {name=RSY w=0.5e-6 l=175.7e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -150 0 1 {name=l122 lab=y}
-C {lab_pin.sym} 300 -90 0 1 {name=l123 lab=ym}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RPY w=4e-6 l=5.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 1 {name=l124 lab=ym}
-C {lab_pin.sym} 300 30 0 1 {name=l125 lab=yd}
+T {356 ohm rppd, W=4u so the contacts stay near 5 pct; length set on the extracted array} 60 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 500 -120 0 0 {name=RSY0 w=0.5e-6 l=43.925e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -150 0 1 {name=l122s0a lab=y}
+C {lab_pin.sym} 500 -90 0 1 {name=l122s0b lab=ys1}
+C {sg13g2_pr/rsil.sym} 600 -120 0 0 {name=RSY1 w=0.5e-6 l=43.925e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -150 0 1 {name=l122s1a lab=ys1}
+C {lab_pin.sym} 600 -90 0 1 {name=l122s1b lab=ys2}
+C {sg13g2_pr/rsil.sym} 700 -120 0 0 {name=RSY2 w=0.5e-6 l=43.925e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -150 0 1 {name=l122s2a lab=ys2}
+C {lab_pin.sym} 700 -90 0 1 {name=l122s2b lab=ys3}
+C {sg13g2_pr/rsil.sym} 800 -120 0 0 {name=RSY3 w=0.5e-6 l=43.925e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -150 0 1 {name=l122s3a lab=ys3}
+C {lab_pin.sym} 800 -90 0 1 {name=l122s3b lab=ym}
+C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=RPY w=4e-6 l=5.22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -30 0 1 {name=l124 lab=ym}
+C {lab_pin.sym} 500 30 0 1 {name=l125 lab=yd}
 T {SIDE X} 0 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=QX0 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 170 0 1 {name=l126 lab=xd}

@@ -335,18 +335,28 @@ C {lab_pin.sym} 2180 -360 0 0 {name=l212 lab=vcn}
 C {lab_pin.sym} 2220 -330 0 1 {name=l213 lab=sum}
 C {lab_pin.sym} 2220 -360 0 1 {name=l214 lab=vss}
 T {holds sink drains near vbn} 2240 -405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -600 0 0 {name=MUNIT l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -600 0 0 {name=MUNITA l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -570 0 1 {name=l215 lab=xu}
 C {lab_pin.sym} 2180 -600 0 0 {name=l216 lab=vbu}
 C {lab_pin.sym} 2220 -630 0 1 {name=l217 lab=vdda}
 C {lab_pin.sym} 2220 -600 0 1 {name=l218 lab=vdda}
-T {exactly the unit source} 2240 -645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -480 0 0 {name=MUNITC l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2360 -600 0 0 {name=MUNITB l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -570 0 1 {name=l215b lab=xu}
+C {lab_pin.sym} 2340 -600 0 0 {name=l216b lab=vbu}
+C {lab_pin.sym} 2380 -630 0 1 {name=l217b lab=vdda}
+C {lab_pin.sym} 2380 -600 0 1 {name=l218b lab=vdda}
+T {exactly the unit source: two W=1u halves, as the array draws it} 2240 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -480 0 0 {name=MUNITCA l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -450 0 1 {name=l219 lab=vbu}
 C {lab_pin.sym} 2180 -480 0 0 {name=l220 lab=vbuc}
 C {lab_pin.sym} 2220 -510 0 1 {name=l221 lab=xu}
 C {lab_pin.sym} 2220 -480 0 1 {name=l222 lab=vdda}
-T {exactly the unit cascode} 2240 -525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2360 -480 0 0 {name=MUNITCB l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -450 0 1 {name=l219b lab=vbu}
+C {lab_pin.sym} 2340 -480 0 0 {name=l220b lab=vbuc}
+C {lab_pin.sym} 2380 -510 0 1 {name=l221b lab=xu}
+C {lab_pin.sym} 2380 -480 0 1 {name=l222b lab=vdda}
+T {exactly the unit cascode, in two halves} 2240 -545 0 0 0.2 0.2 {}
 T {CASCODE BIAS} 2500 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -600 0 0 {name=MBUC l=80u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -570 0 1 {name=l223 lab=vbuc}
