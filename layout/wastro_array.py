@@ -1,29 +1,5 @@
 #!/usr/bin/env python3
-"""Draws wastro_array, the unit sources and the bipolar core, as one common-centroid array.
-
-    $PYTHON_EXE layout/wastro_array.py OUTDIR [--png PATH]
-
-writes OUTDIR/wastro_array.gds from the kit's own PCells (library SG13_dev) and the straps drawn
-here, and with --png a picture of the drawn cell made with the kit's layer properties.
-
-Floorplan, in um (x to the right, y up):
-
-    y 58..97   unit sources: 14 columns of sg13_hv_pmos in one n-well ring.
-               Columns 1..6 hold half a of units 0..5 and columns 7..12 half b of units 5..0,
-               each half w = 1u (LVS adds the parallel halves to w = 2u); columns 0 and 13 are dummies.
-               From the top: MU (l = 8u), the cas band, MC (l = 2u), the unit band, the uxb band,
-               MSX, MSY, the ux band. The bands hold one M2 track a unit.
-    y 0..57    left: 6 x 6 npn13G2 (Nx = 1), the 4 x 4 core of sides X and Y
-                     X Y Y X / Y X X Y / Y X X Y / X Y Y X (rows top to bottom)
-                     in a ring of 20 dummies, closed in by ptap strips;
-               right: the rsil strips D X Y Y X X Y Y X D (each side 4 x l = 43.925u in series);
-               above both, the rppd row D X Y D; one outer ptap ring round all of it.
-
-Nets on metal: collectors and bases (xd, yd) M1 up to one M3 track of each side in every core row,
-then an M4 line for each side, which xd follows to its rppd and yd leaves for M5; the emitters (e)
-M2 row strips, M4 columns, one M4 bar that leaves the block at its bottom edge; x and y M3 lines
-from the switches down to the rsil strips 8 and 7.
-"""
+"""wastro_array drawn as one common-centroid array on the kit's PCells."""
 
 import argparse
 import os
@@ -48,6 +24,25 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 CUT, CUT_PITCH, ENCLOSE = 0.19, 0.41, 0.06
 GRID = 0.01
+
+# FLOORPLAN
+# in um, x to the right and y up
+#
+#     y 58..97   unit sources: 14 columns of sg13_hv_pmos in one n-well ring.
+#                Columns 1..6 hold half a of units 0..5 and columns 7..12 half b of units 5..0,
+#                each half w = 1u (LVS adds the parallel halves to w = 2u); columns 0 and 13 are dummies.
+#                From the top: MU (l = 8u), the cas band, MC (l = 2u), the unit band, the uxb band,
+#                MSX, MSY, the ux band. The bands hold one M2 track a unit.
+#     y 0..57    left: 6 x 6 npn13G2 (Nx = 1), the 4 x 4 core of sides X and Y
+#                      X Y Y X / Y X X Y / Y X X Y / X Y Y X (rows top to bottom)
+#                      in a ring of 20 dummies, closed in by ptap strips;
+#                right: the rsil strips D X Y Y X X Y Y X D (each side 4 x l = 43.925u in series);
+#                above both, the rppd row D X Y D; one outer ptap ring round all of it.
+#
+# Nets on metal: collectors and bases (xd, yd) M1 up to one M3 track of each side in every core row,
+# then an M4 line for each side, which xd follows to its rppd and yd leaves for M5; the emitters (e)
+# M2 row strips, M4 columns, one M4 bar that leaves the block at its bottom edge; x and y M3 lines
+# from the switches down to the rsil strips 8 and 7.
 
 # sides of the 4 x 4 core, row 1 at the bottom
 CORE = {4: "XYYX", 3: "YXXY", 2: "YXXY", 1: "XYYX"}
