@@ -1,6 +1,6 @@
 * array_op: the drawn array alone at the six DEM states, biased as the loop biases it, code 175
 
-* vdd comes from the corner: a .param vdd here would override signoff's, which comes first
+* vdd comes from the corner
 .param code=175 state=0
 * unit current of the trim DAC: (190 fixed + code) of its 365 reference fingers, 0.52 + code/365
 .param kunit={(190 + code)/365}
