@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each note says what failed, why, and what was changed. Every figure here is from schematic
-simulation. Figures in the block notes come from each block's own testbenches with a stand-in
-bias, which were run by hand while the block was designed and are not kept in the repository.
-Figures from the repository's benches name the bench or the sign-off run.
+Each note says what failed, why, and what was changed. Each figure says whether it comes from the
+schematic or from an extracted layout. Figures in the block notes come from each block's own
+testbenches with a stand-in bias, which were run by hand while the block was designed and are not
+kept in the repository. Figures from the repository's benches name the bench and the command or
+sign-off run that made them.
 
 Bias loop
 ---------
@@ -62,6 +63,53 @@ Array and chopper
 - A comparison bench without the chopper showed a false 124 uV shift. Its 2 pF caps were left
   floating, and gmin stepping settled on a wrong operating point. With the caps tied, the chopper's
   own effect is about 5 nV.
+- The first extracted array read dVBE 0.17 to 0.27 % lower than its schematic, and the whole core
+  missed dvbe_error at slow_cold, 125 C (-0.511 %, dem_op, `signoff sim signoff/wastro.toml dem_op`
+  with the array and the loop extracted). Two things in the drawing were not in the schematic. The
+  rsil of each side is drawn as four strips interleaved with the other side, which adds six strip
+  ends (about 54 Ohm, -0.14 %). Each unit device is drawn as two W=1u halves for the common-centroid
+  row, and two 1u halves carry 4.1 % more current than one 2u device at the same gate voltage, which
+  grows the series-resistor term (-0.09 %). The schematic now has the four strips and the two halves,
+  so it simulates like the layout, and the DAC's diode-connected unit copy (MUNIT, MUNITC) is drawn
+  as two halves as well, so the units carry k I_ptat again. The rppd went from 5.14 to 5.22 um
+  (356 Ohm), chosen from dem_op and array_op swept at 5.14, 5.22 and 5.30 um on the nine corner and
+  temperature runs, which centres the two benches against each other. Extracted figures after the
+  change: dem_op -0.35 to +0.21 %, array_op -0.20 to +0.37 %.
+
+Layout
+------
+
+The array and the three cells of the bias loop are drawn by layout/wastro_array.py and
+layout/wastro_loop.py on the kit's PCells. Figures here come from `signoff run` on
+signoff/wastro_array.toml and signoff/wastro_loop.toml (extracted, capacitance only).
+
+- Array, DRC. The npn13G2 pSD rings were 0.30 um apart at the 7.0 um pitch and 0.27 um from the
+  ptap strips, under the 0.31 um of pSD.b (54 errors). The gaps are filled with pSD. The unit riser
+  and the MSX gate riser ran 0.21 um apart over more than 1 um, where wide lines need 0.22 um (M1.e,
+  12 errors). The unit riser was narrowed, which opens the gap to 0.25 um. The xm pin box was centred
+  off the 5 nm grid, so every label is now rounded to 10 nm.
+- Array, floorplan. The first rppd dummy overlapped the shared ptap strip. One outer ptap ring now
+  surrounds the resistors, and the shared strip stops at the top of the npn array.
+- Array, extraction. `signoff extract` refuses a port whose labels are not joined by metal, so a net
+  cannot be joined by labels alone.
+- Loop, phase margin. The first extracted loop had 81.7 deg at slow_cold, 27 C, against 85.5 deg on the
+  schematic, and crossover fell from 0.66 to 0.54 MHz. Removing the wiring capacitance one net at a
+  time found the op-amp's folding node foldr alone: without it the margin was 85.9 deg. foldr ran
+  beside foldl (13.9 fF) and vbpc (13.1 fF) on neighbouring Metal3 spines and Metal2 tracks. The input
+  pair moved next to the sinks and cascodes, and the spine pitch went from 0.7 to 1.4 um and the track
+  pitch from 0.6 to 1.0 um. foldr now couples 2.6 fF to foldl and 4.0 fF to vbpc, and the margin is
+  83.8 to 85.0 deg over the nine runs. The remaining 1.5 deg is the wiring on foldr and on vbp.
+- Loop, PCells. The via_stack PCell raised an exception when its via counts were given as strings,
+  and KLayout printed it and wrote an empty cell. The script now stops on any PCell that draws
+  nothing, and passes the counts as integers.
+- Loop, DRC. Minimum-area errors on the Metal2 landings of the npn collectors, on Metal3 spines
+  that serve one track and on the Metal4 of the via stacks were fixed by enlarging all three. LU.a
+  failed because parts of the 40u input pair and of the 100u pull-ups lay more than 20 um from a
+  well tie. The input pair's ties now run the row's full height, every pull-up has a tie along its
+  length, and the op-amp's PMOS rows have a tie every one or two devices.
+- Loop, extraction. The rppd body extracts as a floating net with 27 fF to vss, which signoff ties
+  off. The rppd model carries the body capacitance already. The junction capacitance of the tail
+  well (about 27 x 41 um) and of the bpcu well is not extracted. Both are common-mode or bias nodes.
 
 Whole circuit
 -------------
@@ -103,6 +151,171 @@ Whole circuit
   changes with the code a part is trimmed to. Its share of the inaccuracy must be carried by the
   model.
 
+- The cause of the 'timestep too small' stops (L4 of the design review) was narrowed down on one
+  reproducing run: the startup deck at tt, -40 C, 1 us ramp, with a 10 ns step limit, which stops
+  at 1.267 us in an npn13G2 of the bias core. Each variant below is that run with one change, run by
+  hand with plain ngspice on a copy of the kit's npn13G2 card.
+
+  ============================================================  =====================
+  change                                                        result
+  ============================================================  =====================
+  none                                                          stops at 1.267 us
+  selft = 0 on every npn13G2                                    stops at 1.267 us
+  method = trap                                                 stops at 0.358 us
+  trtol = 50                                                    stops at 0.357 us
+  itl4 = 100                                                    stops at 1.267 us
+  ikp of the card 1e-4 in place of 0                            stops at 1.267 us
+  Csub of the substrate network removed                         stops at 1.267 us
+  quasi-saturation off (rci = 0, qco = 0)                       stops at 0.707 us
+  xtf = 0 and avc1 = 0                                          stops at 1.267 us
+  tf, tr and qco = 0 (no diffusion charge)                      stops at 1.267 us
+  cje = 0                                                       stops at 0.705 us
+  fc = 0.95                                                     stops at 1.267 us
+  cjc = 0 and cbco = 0                                          stops at 1.267 us
+  cjcp = 0 and cjep = 0                                         stops at 0.706 us
+  every depletion and overlap charge 0                          runs to the end
+  every charge 0                                                runs to the end
+  a Gummel-Poon card in place of the VBIC card                  runs to the end
+  maxord = 1 (backward Euler)                                   runs to the end
+  ============================================================  =====================
+
+  The stop comes from the charge terms of ngspice's VBIC device under second-order gear
+  integration. No single junction charge causes it, and neither self-heating, the substrate
+  network, quasi-saturation nor any of the tolerances does. The node voltages and the device
+  current are smooth up to the stop (the bias core's npn13G2 carries 2 uA there), so it is a
+  failure of the integration, not of the circuit. Larger steps bring it earlier, which is why the
+  rail decoupling, the 0.2 ns edges and the step limits have helped, and the benches keep those.
+  With the array and the loop extracted, the startup run at tt, -40 C, 100 us ramp stopped at 61 us
+  in the bias core even with the 10 ns limit, so the startup bench now integrates with backward
+  Euler (maxord = 1). At slow_cold with the 100 us ramp that took 5.3 minutes to the new stop time,
+  where gear took 5.0 minutes to the old, 15 us later one. Backward Euler damps ringing a little
+  more than gear, which matters little with a loop of 84 deg phase margin and steps of 10 ns or
+  less against a 0.6 MHz crossover. The sensor and supply benches, which run from an operating point
+  with the clock running, stay on gear.
+- The startup bench took 10 to 20 of the CI minutes (L3). It now stops 25 us after vdda reaches
+  3.0 V instead of 40 us after the ramp, which takes 26 us in place of 41 us off each 1 us ramp and
+  about 20 % off each 100 us ramp. A step limit that grows with the ramp was tried at slow_cold,
+  -40 C, 100 us ramp: 500 ns stopped at 38 us in a logic gate and 20 ns stopped at 74 us in the bias
+  core, both with the fault above, while 50 ns ran through in 1.7 minutes. One pass is no margin,
+  so the limit stays at ramp/200, 10 ns at most, now with backward Euler (above).
+- With the array extracted and the loop still schematic, one mismatch sample of dem_op (tt, sample 12)
+  lost its operating point. The first Newton pass reached the npn13G2 self-heating limiter with a
+  NaN ('The temperature limiting function received NaN'), and no gmin or source step recovered from
+  it. In a second run with a .nodeset on vbp and vbpc, sample 25 failed the same way. The same deck
+  of sample 25 with `noopiter`, which starts every operating point by gmin stepping, converged in
+  all six states. Every simulation of signoff/wastro.toml now runs with it, and the .nodeset was
+  dropped.
+
+- The one-point trim predicted VBE and dVBE at the new code from the reading at code 175 (L2 of the
+  design review). Far from 175 the prediction misses the DAC's own curvature and its mismatch, and
+  the reading after trim was off by up to 0.153 C at 27 C (trim27 bench, slow_cold, 10 mismatch
+  samples, schematic, `signoff sim signoff/wastro.toml trim27 --corner slow_cold --at temp=27`),
+  where half a step is 0.035 C. Production now takes a second reading at the code that the first
+  one picks and trims again from it (wastro.trim.code_from_readings). The same run gave -0.023 to
+  +0.017 C. The sensor bench trims the same way, with two transient readings at 27 C, and the
+  project's row trim_residual holds the trim27 figure to 0.045 C at every corner.
+
+Crossing runs
+-------------
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's
+ranges allow. `make crossings` runs every case, one make target a case, through
+`signoff sim benches/crossings/crossings.toml` in build/crossings/CASE/, and keeps each command,
+log and wall time there. benches/crossings/crossings.toml holds the three locked corners and five
+crossing corners: slow_fast_passives (ss, 3.0 V, -40 C, vddd 1.08 V, res, cap and hbt bcs),
+fast_slow_passives (ff, 3.6 V, 125 C, vddd 1.32 V, wcs), fast_hot_low (ff, 3.0 V, 125 C, vddd
+1.08 V, bcs), shifter_slow (ss, 3.6 V, -40 C, vddd 1.08 V, wcs) and shifter_fast (ff, 3.0 V, 125 C,
+vddd 1.32 V, bcs). Every run is schematic, nominal and without mismatch. Most runs used the
+circuit before the DAC's unit copy was split in halves and the rppd went to 5.22 um. The trim runs
+of the first case and the 50 us dips had the split DAC, and the R4 runs the final schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 40 12 8
+
+   * - case
+     - make target
+     - figures
+     - result
+     - wall
+   * - passives against transistors, fast and hot at low supply
+     - crossings-corners
+     - dvbe_error 0.230, -0.256 and 0.344 % (slow_fast_passives, fast_slow_passives, fast_hot_low);
+       phase margin 86.0, 85.7 and 86.5 deg (crossover 0.76, 0.64 and 0.73 MHz); trim step at 27 C
+       0.053, 0.055 and 0.053 C, at the corner's own temperature 0.030, 0.095 and 0.094 C (no
+       mismatch); start-up with a 1 us ramp 3.84, 5.82 and 4.69 us; shifters pass, detector trip
+       0.973, 0.786 and 0.711 V
+     - pass
+     - 6.5 min
+   * - R1, 50 MHz clock with a step strobe every 2 us, slow_cold
+     - crossings-clock
+     - settled dVBE of states 1 and 2 is 32.497236 mV in both runs (difference 0.00000 %, limit
+       0.02 %); vddd current 7.76 uA at 50 MHz against 0.20 uA at one state per 2 us; vdda current
+       8.716 uA in both
+     - pass
+     - 21 min
+   * - R4, vddd -50, 0 and +50 us against vdda, 1 us ramps, tt at -40 and 125 C
+     - crossings-sequence
+     - dVBE settles 9.30 us (-40 C) and 4.35 us (125 C) after rst_n is released with vddd first or
+       together, 0 us with vddd 50 us late; the longest stay of a control line between the rails is
+       1.26 ns; detector trip on the 1 us vddd ramp 1.117 V (-40 C) and 0.996 V (125 C), including its
+       delay; with vddd late, hold falls only after vddd reaches 1.2 V
+     - pass
+     - 18 min
+   * - R4, 100 us ramps
+     - crossings-sequence
+     - dVBE is settled when rst_n is released in all six runs (0 us); the longest stay of a control
+       line between the rails is 2.98 ns; detector trip 0.697 V (vddd with vdda, -40 C), 0.888 V and
+       0.708 V (vddd 50 us late, -40 and 125 C), not found with vddd first or with vddd together at
+       125 C
+     - pass
+     - 5 min
+   * - R9, level shifter at shifter_slow and shifter_fast
+     - crossings-shifter
+     - outputs held at their rails while vddd is absent; rise and fall 0.89 and 1.98 ns (slow), 0.50
+       and 2.29 ns (fast); detector trip 1.024 V and 0.707 V on a 20 us vddd ramp
+     - pass
+     - 2 s
+   * - R10, 1 Ohm shared vss return with a 0 to 5 mA step, three locked corners
+     - crossings-ground
+     - six-state operating points at 0 and 5 mA: vss moves 5.00 mV, the reading moves +0.00003,
+       +0.00003 and +0.00011 C (limit 0.05 C)
+     - pass
+     - 22 s
+   * - R13, self-heating on and off, fast_hot
+     - crossings-selfheat
+     - dvbe_error 0.340 % with selft on and 0.352 % with it off, so self-heating is -0.012 % of dVBE
+       (budget -0.016 %); collector-substrate current 85.3 pA a core device (budget 82 pA)
+     - pass
+     - 11 s
+   * - L1, vdda dip to 1.0 V and to 0 V for 5 us, 1 us return ramp, slow_cold and fast_hot
+     - crossings-dip
+     - dVBE back within 1 % 3.60 and 4.01 us (slow_cold, to 1.0 and 0 V) and 3.89 and 4.48 us
+       (fast_hot) after vdda is back at 3.0 V; 50 us dips of the analog core to 1.5, 2.0 and 2.5 V
+       recover in 1.46, 0.09 and 0 us (slow_cold) and 1.95, 0 and 0 us (fast_hot)
+     - pass
+     - 9 min
+
+- The supply dip does not need a new kick. The DAC's vbn keeps most of its charge through a 5 us dip
+  (0.74 to 0.67 V at slow_cold), and the kick re-arms by itself: vbu collapses in the dip, so
+  MKICKSENSE conducts and pulls the kick node down with vdda, and MKICK fires on the return. The
+  design review expected 26 us from the 1 uA reference alone. The dip runs return to the corner's
+  own supply (3.0 V at slow_cold, 3.6 V at fast_hot).
+- The vddd detector releases hold at vddd = 1.024 V on a 20 us ramp at ss, -40 C, vdda 3.6 V, which
+  is 56 mV below the lowest vddd of 1.08 V.
+- In the power-sequencing runs at tt, -40 C, dVBE comes inside 1 % about 5 us after the supplies
+  are up, leaves it again near 10 us (31.8 to 34.1 mV) and settles 9.25 us after the release. That
+  is inside the 20 us of the row. The cause was not looked into. The start-up cell's kick node,
+  which its weak pull-up chain holds low for 7 to 9 us after a 1 us ramp, is the likely source.
+- The first R4 run with 100 us ramps integrated with gear and stopped at 46 us (tt, 125 C, vddd with
+  vdda) on the npn13G2 timestep fault of the Whole circuit notes. The sequence deck now integrates
+  with backward Euler, as the startup bench does, and both ramps were run again with it. The table
+  gives those runs.
+- A batch deck with .meas lines and a run command in its control block ran the whole transient
+  twice. The crossing decks and the supply bench take their measures inside the control block.
+- The leakage share of dVBE at 125 C was not isolated by a run. From 85 pA a device and about
+  1.3 us of 1-unit-side current it is roughly 0.026 %.
+
 dVBE error against (kT/q) ln 5
 ------------------------------
 
@@ -116,3 +329,7 @@ of reach. The attempts so far:
    between them: +0.023, +0.005 and +0.019 % at tt (dem_op, whole analog core, schematic). The
    array bench with a stand-in bias gave -0.14 to -0.26 % at slow_cold and +0.23 to +0.33 % at
    fast_hot. The row is met on the schematic, and the extracted figure waits for the drawn array.
+3. The same correction on the drawn array: the first extraction gave -0.51 % at slow_cold, 125 C,
+   from the strip ends and the split unit devices (see Array and chopper). With the DAC's unit copy
+   in two halves and the rppd at 5.22 um, dem_op on the extracted array and loop gives -0.35 to
+   +0.21 % over the nine runs, and array_op on the extracted array alone -0.20 to +0.37 %.

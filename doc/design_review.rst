@@ -22,9 +22,10 @@ already in the circuit.
      - high
      - The state advances on a clk edge only while step is high. The controller keeps a state for
        2 us or more, and clk stays at 50 MHz.
-     - supply bench (sequencer stepping one state per 2 us, clock at 0.5 MHz). The run at slow_cold
-       with 50 MHz clock and step strobes, against one state per 2 us clock, is a crossing run and
-       has not been run: the transistor-level logic at 50 MHz took over 25 minutes for 8 us.
+     - supply bench (sequencer stepping one state per 2 us, clock at 0.5 MHz). R1 crossing run
+       (crossings-clock) at slow_cold, two states at 50 MHz with step strobes against one state per
+       2 us: settled dVBE agrees to 0.00000 % (limit 0.02 %), vddd draws 7.76 uA at 50 MHz
+       (schematic).
    * - R2
      - A reading averaged over the whole rotation picks up the charge moved at each state change and
        the skew between chopper and unit switches, which differs by corner and escapes the trim.
@@ -49,18 +50,21 @@ already in the circuit.
      - A vddd detector holds every shifter with out low. The two lines that must start high
        (unit_x[0], side_x) are fed inverted from the logic, so the lines show DEM state 0 and trim
        code 0 until vddd is up.
-     - startup bench with vddd delayed by -50, 0 and +50 us: crossing run, not yet run.
+     - R4 crossing run (crossings-sequence): every control line stays at a rail but for edges of
+       1.3 ns at most, and dVBE settles 0 to 9.3 us after rst_n is released (schematic).
    * - R5
      - The phase_margin row asks for an extracted figure, and the first plan drew only the array.
      - medium
      - The bias loop is the second drawn block. Until then the row's extracted item stays pending.
-     - loop bench on the extracted loop: layout step.
+     - loop bench on the extracted op-amp, bias core and start-up (signoff/wastro_loop.toml,
+       loop_phase_margin): 83.8 to 85.0 deg over the nine runs.
    * - R6
      - The drawn array needs its own locked limits file, or its analog configuration clashes with
        the models configuration on kind.
      - high
      - The array's limits file is written before the drawing step.
-     - layout step.
+     - signoff/wastro_array.toml and signoff/wastro_loop.toml each include their own locked limits
+       file; `signoff validate` and `signoff lock` pass on both.
    * - R7
      - An 8-bit binary DAC has a 0.08 C step at the low end and about 0.21 C at the 63 to 64 carry.
      - medium
@@ -79,21 +83,22 @@ already in the circuit.
        locked corner.
      - medium
      - The shifter is sized with twice the current margin at that crossing.
-     - shifter toggle and power-up bench at that crossing: crossing run, not yet run.
+     - R9 crossing run (crossings-shifter): outputs held while vddd is absent, toggles within 2.3 ns,
+       hold released at vddd = 1.024 V at the slow crossing (schematic).
    * - R10
      - A ground offset between macro and ADC that moves with processor load after trim gives up to
        1.9 C at 125 C.
      - medium
      - The current-free pin vss_sense taps the emitters' common node, and the ADC converts vbe
        against it.
-     - whole-circuit bench with 1 ohm shared ground and a 0 to 5 mA load step: crossing run, not
-       yet run.
+     - R10 crossing run (crossings-ground), six-state operating points at 0 and 5 mA through
+       1 ohm: the reading moves 0.0001 C at most (schematic).
    * - R11
      - The first CI budget left out faults, build and layout checks, and a model bench with
        whole-circuit transients per sample would take about 47 minutes.
      - medium
-     - Start-up runs stop 40 us after the ramp, sensor runs start from an operating point, model
-       samples use block operating points only.
+     - Start-up runs stop 25 us after vdda reaches 3.0 V (40 us after the ramp until L3), sensor runs
+       start from an operating point, model samples use block operating points only.
      - CI prints each bench's wall time (scripts/bench_times.py). The signoff run at commit 3d71013
        took 26 minutes on 8 cores, with startup the longest bench. The CI run of a clean clone at
        commit 8b0886f took 29 minutes.
@@ -107,7 +112,8 @@ already in the circuit.
      - The budget halved the collector-substrate leakage at 125 C and left out self-heating.
      - low
      - Both terms are in the error budget.
-     - dem_op at fast_hot with selft on and off: crossing run, not yet run.
+     - R13 crossing run (crossings-selfheat): self-heating is -0.012 % of dVBE, and the
+       collector-substrate current 85.3 pA a device at fast_hot (schematic).
    * - S1
      - The plan gave dvbe_error up as unreachable. A difference of two resistors with different
        temperature coefficients gives the 8500 ppm/K slope that one resistor lacks.
@@ -116,7 +122,9 @@ already in the circuit.
        above both on the 1-unit side and vbe5 between them on the 5-unit side, so no tap carries
        current and dVBE gains I (4 Rppd - Rsil). The trim script takes the code dependence of
        this term into account.
-     - dem_op (dvbe_error row) at every corner and temperature: -0.25 to +0.34 % (schematic).
+     - dem_op (dvbe_error row) at every corner and temperature: -0.25 to +0.34 % on the first
+       schematic, -0.35 to +0.21 % with the array and loop extracted after the rppd went to 5.22 um.
+       array_op on the extracted array alone: -0.20 to +0.37 %.
    * - S2
      - settle_us compared dVBE only with its own final value, so a loop that never starts, or one
        that latches at a wrong current, can print 0 us.
@@ -133,3 +141,59 @@ already in the circuit.
        and only the hold instant falls in the last 0.5 us. Every bench keeps 2 pF on both pins for
        the whole state.
      - README pin table. No ADC is built here.
+   * - L1
+     - The DAC's start-up kick fires once, so after a supply dip its vbn node was expected to restart
+       from the 1 uA reference alone, about 26 us.
+     - high
+     - None needed. The dip does not discharge vbn (0.74 to 0.67 V at slow_cold), and the kick
+       re-arms by itself: vbu collapses in the dip, MKICKSENSE pulls the kick node down with vdda,
+       and MKICK fires on the return.
+     - L1 crossing run (crossings-dip): dVBE back within 1 % 3.6 to 4.5 us after vdda is back at
+       3.0 V, dips to 1.0 V and to 0 V at slow_cold and fast_hot (schematic).
+   * - L2
+     - The one-point trim predicted VBE and dVBE at the new code from a reading at code 175, and left
+       up to +0.09 C at 27 C at codes far from 175.
+     - medium
+     - Production takes a second reading at the code that the first one picks and trims again from
+       it. The sensor bench trims the same way.
+     - tests/test_trim.py (a part whose VBE curves with the code, trimmed to codes near 110 and
+       above 230); trim27 bench and the project's row trim_residual (0.045 C) at every corner with
+       10 samples.
+   * - L3
+     - The startup bench took 10 to 20 of the CI minutes.
+     - medium
+     - Each run stops 25 us after vdda reaches 3.0 V. The step limit stays at ramp/200, 10 ns at most,
+       because larger limits met the npn13G2 timestep fault (L4), and the bench integrates with
+       backward Euler.
+     - CI wall-time table.
+   * - L4
+     - Whole-circuit transients stop with 'timestep too small' in an npn13G2.
+     - medium
+     - Traced to the charge terms of ngspice's VBIC device under second-order gear integration. A
+       card with no depletion charge, a Gummel-Poon card or backward Euler runs through; no single
+       charge, self-heating, the substrate network or the tolerances matter. The startup bench
+       integrates with backward Euler, and every bench keeps its decoupling, sharp edges and step
+       limit.
+     - design notes (Whole circuit), every whole-circuit bench at every corner in CI.
+   * - P1
+     - A circuit fault planted in a drawn leaf's schematic changes nothing once the leaf is simulated
+       from its layout.
+     - high
+     - The circuit fault is planted in the chopper, which stays schematic: vbe5 taken from x.
+     - [[fault]] in signoff/wastro.toml on dvbe_error: +11.6 to +19.0 % at tt.
+   * - P2
+     - An analog configuration that lists the start-up without a layout can never pass its row.
+     - medium
+     - wastro_startup is drawn, and signoff/wastro_loop.toml lists exactly the three drawn leaves.
+     - signoff/wastro_loop.toml in CI.
+   * - P3
+     - A strap from the emitters' node to vss drawn inside the array would short two of its ports.
+     - high
+     - The strap and the vss_sense tap stay in spice/wastro.spice, and e is an array port brought out
+       on wide metal.
+     - lvs on the array in CI; `signoff extract` before the first full run.
+   * - P5
+     - Six DEM states at 50 MHz in transistor logic do not finish in reasonable time.
+     - medium
+     - The R1 crossing compares each of two settled states with the same state clocked once per 2 us.
+     - R1 crossing run (design notes, Crossing runs).

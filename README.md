@@ -60,28 +60,67 @@ it reads several mV low.
 
 The reading is the mean of the six settled states, each sampled in its last 0.5 us.
 
+## Trim
+
+A part is trimmed at 27 C from two readings. The first is taken at code 175. The trim script turns
+it into a code, the code is applied, and a second reading is taken. The script turns that into the
+final code, from the code at which it was read:
+
+```
+python3 -m wastro.trim --vbe $VBE1 --dvbe $DVBE1                       # first reading, code 175
+python3 -m wastro.trim --vbe $VBE2 --dvbe $DVBE2 --code-read $CODE1    # second reading, at CODE1
+```
+
+Each reading is the six-state mean of vbe - vss_sense and of vbe5 - vbe, in volts. A single
+reading predicts the new code from a model of the DAC that misses its curvature and mismatch far
+from 175, and left the reading up to 0.14 C off at 27 C (trim27 bench, 10 mismatch samples at
+each corner).
+
 ## Results
 
-Every figure below is from schematic simulation (no block is drawn yet), made by the sign-off
-command's own run, `signoff run signoff/wastro.toml`, in the CI run of a clean clone at commit
-8b0886f (29 minutes on 8 cores). No figure comes from the model or an extracted layout yet.
+The bias loop (op-amp, bias core, start-up) and the array with the bipolar core are drawn, and
+every bench simulates their extracted netlists (capacitance only). The trim DAC, chopper, level
+shifters, vddd detector and logic stay schematic, with estimated wire loads between blocks. The
+figures below come from `signoff sim` runs of each bench on signoff/wastro.toml,
+signoff/wastro_array.toml and signoff/wastro_loop.toml with the circuit of commit fd58b6e, and CI
+repeats them with `signoff run`. No figure comes from the model yet.
 
-| row | limit | figure | where | status |
+| row | limit | figure | where | from |
 | --- | --- | --- | --- | --- |
-| dvbe_sigma | 0.2 % or less | 0.093 % | tt, 30 mismatch samples | met on the schematic |
-| dvbe_error | within 0.5 % | -0.25 to +0.34 % | 9 corner and temperature runs | met on the schematic |
-| phase_margin | 55 deg or more | 85.3 to 86.2 deg, crossover 0.57 to 0.74 MHz | 9 runs | met on the schematic |
-| startup | 20 us or less | 0 to 5.96 us | 3 corners, -40 and 125 C, 1 and 100 us ramps | met on the schematic |
-| supply_current | 25 uA or less | 16.4 uA (vddd 0.31 uA with a 0.5 MHz clock) | tt, code 256 | met on the schematic |
-| trim_step | 0.1 C or less | 0.056 to 0.071 C | 3 corners at 27 C, 10 samples each | met on the schematic |
-| main_typical | within 2 C | -0.070 to -0.003 C | tt, -40 and 125 C | met on the schematic |
-| main_corners | within 2 C | -0.18 to +0.26 C | 3 corners, -40 and 125 C | met on the schematic |
+| dvbe_sigma | 0.2 % or less | 0.106 % (a single static state: 3.2 %) | tt, 30 mismatch samples | extracted array and loop |
+| dvbe_error | within 0.5 % | -0.35 to +0.21 % | 3 corners at -40, 27 and 125 C | extracted array and loop |
+| phase_margin | 55 deg or more | 83.8 to 85.0 deg, crossover 0.54 to 0.70 MHz | 3 corners at -40, 27 and 125 C | extracted loop |
+| startup | 20 us or less | 0 to 6.12 us | 3 corners, -40 and 125 C, 1 and 100 us ramps | extracted array and loop |
+| supply_current | 25 uA or less | 16.5 uA (vddd 0.31 uA with one state per 2 us clock period, 7.76 uA at 50 MHz in the R1 crossing run on the schematic) | tt, code 256 | extracted array and loop |
+| trim_step | 0.1 C or less | 0.056 to 0.069 C | 3 corners at 27 C, 10 samples each | extracted array and loop |
+| main_typical | within 2 C | -0.069 and +0.060 C | tt, -40 and 125 C | extracted array and loop |
+| main_corners | within 2 C | -0.20 to +0.21 C (tt -0.069 and +0.060 C) | 3 corners, -40 and 125 C | extracted array and loop |
+| array_dvbe_error | within 0.5 % | -0.20 to +0.37 % | 3 corners at -40, 27 and 125 C, array alone | extracted array |
+| loop_phase_margin | 55 deg or more | 83.8 to 85.0 deg | 3 corners at -40, 27 and 125 C, loop alone | extracted loop |
+| trim_residual (own row) | within 0.045 C | -0.044 to +0.017 C (one reading: up to 0.14 C) | 3 corners at 27 C, 10 samples each | extracted array and loop |
 | inaccuracy, inaccuracy_stretch, trim_range, model_agreement | | not built | | pending |
 | logic_bench, logic_reset, flow rows | | not built | | pending |
 
-The sensor bench also prints the whole-rotation mean of dVBE beside the settled one. It lies 0.57
-to 1.09 % lower, from the settling after each state change, which is why the reading uses the
-settled states.
+Both drawn blocks pass the kit's DRC with no error and match their schematics in LVS. Two planted
+faults are caught in CI: the chopper taking vbe5 from x instead of xm (dvbe_error, +11.6 to +19.0 %
+at tt) and one npn13G2 of side X strapped to side Y in the array script (lvs). The sensor bench also
+prints the whole-rotation mean of dVBE beside the settled one. It lies 0.6 to 1.1 % lower, from the
+settling after each state change, which is why the reading uses the settled states. The crossing
+runs outside CI (passives against transistors, fast and hot at low supply, the 50 MHz clock, power
+sequencing, the level shifter, the ground step, self-heating and the supply dip) are tabulated in
+the design notes.
+
+![unit array and bipolar core](doc/img/wastro_array.png)
+
+The array, from doc/img/wastro_array.png, made from the GDS by layout/wastro_array.py: the 6 x 6
+npn13G2 array with its 4 x 4 core (X Y Y X, Y X X Y, Y X X Y, X Y Y X) and a ring of dummies, the
+rsil strips (dummy, X Y Y X X Y Y X, dummy) beside it, the rppd pair above them, and the unit
+sources in halves (0 to 5, then 5 to 0) with a dummy at each end of the row.
+
+![bias loop](doc/img/wastro_loop.png)
+
+The bias loop, made from the GDS by layout/wastro_loop.py: op-amp, bias core with its
+common-centroid npn13G2 grid and compensation capacitor, and start-up.
 
 ## Tools
 
@@ -101,9 +140,12 @@ make test                                # unit tests, then signoff run on every
 `bash .ci/run` does both in a clean clone, installs make and rsync from Debian where they are
 missing, prints signoff/pending and the wall time of each bench.
 
-Other targets: `make` builds the xschem netlists and the synthesised logic, `make sensor` runs the
-whole macro at the typical corner and prints VBE, dVBE per state, the six-state mean, mu and the
-temperature, and `make constants` fits the reading constants again.
+Other targets: `make` builds the xschem netlists, the synthesised logic and the two layouts,
+`make layout` draws the layouts alone into build/gds/, `make sensor` runs the whole macro at the
+typical corner and prints VBE, dVBE per state, the six-state mean, mu and the temperature,
+`make constants` fits the reading constants again, and `make crossings` runs the crossing cases
+outside CI into build/crossings/. The layout scripts need the klayout module of the Python in
+$PYTHON_EXE (default /opt/eda/bin/python3).
 
 ## Layout of the repository
 
@@ -112,8 +154,10 @@ temperature, and `make constants` fits the reading constants again.
 | xschem/ | leaf schematics, one block a file |
 | spice/ | the hand-written top level and the generated reading constants |
 | rtl/ | DEM sequencer and trim decoder |
-| benches/ | ngspice testbenches for signoff |
+| benches/ | ngspice testbenches for signoff, and benches/crossings/ for the crossing runs |
+| layout/ | KLayout scripts of the drawn array and bias loop |
 | wastro/ | reading, trim script, start-up and sensor measurements |
 | scripts/ | synthesis, the logic netlist writer, the constants fit |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, layout pictures |
+| tests/ | unit tests, their cases, and the planted faults in tests/faults/ |
