@@ -101,7 +101,9 @@ already in the circuit.
        start from an operating point, model samples use block operating points only.
      - CI prints each bench's wall time (scripts/bench_times.py). The signoff run at commit 3d71013
        took 26 minutes on 8 cores, with startup the longest bench. The CI run of a clean clone at
-       commit 8b0886f took 29 minutes.
+       commit 8b0886f took 29 minutes, and at commit 9015f2c, with both drawn blocks, their
+       configurations and the two faults, 16 minutes (startup 10.3, sensor 7.7, trim27 4.1 wall
+       minutes).
    * - R12
      - With NF = 1.018 and TNF = 1.5e-4/K an ideal npn13G2 pair reads +0.78 %, +1.8 % and +3.3 % above
        (kT/q) ln 5 at -40, 27 and 125 C, beyond the +-0.5 % of dvbe_error.

@@ -82,8 +82,10 @@ The bias loop (op-amp, bias core, start-up) and the array with the bipolar core 
 every bench simulates their extracted netlists (capacitance only). The trim DAC, chopper, level
 shifters, vddd detector and logic stay schematic, with estimated wire loads between blocks. The
 figures below come from `signoff sim` runs of each bench on signoff/wastro.toml,
-signoff/wastro_array.toml and signoff/wastro_loop.toml with the circuit of commit fd58b6e, and CI
-repeats them with `signoff run`. No figure comes from the model yet.
+signoff/wastro_array.toml and signoff/wastro_loop.toml with the circuit of commit fd58b6e. The CI
+run of a clean clone at commit 9015f2c repeated them with `signoff run` and gave the same figures in
+16 minutes on 8 cores (SIGNOFF OPEN on wastro.toml, SIGNOFF PASS on the other two). No figure comes
+from the model yet.
 
 | row | limit | figure | where | from |
 | --- | --- | --- | --- | --- |
