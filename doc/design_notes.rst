@@ -153,8 +153,8 @@ Whole circuit
 
 - The cause of the 'timestep too small' stops (L4 of the design review) was narrowed down on one
   reproducing run: the startup deck at tt, -40 C, 1 us ramp, with a 10 ns step limit, which stops
-  at 1.267 us in an npn13G2 of the bias core. Each variant below is that run with one change, run by
-  hand with plain ngspice on a copy of the kit's npn13G2 card.
+  at 1.267 us in an npn13G2 of the bias core (schematic). Each variant below is that run with one
+  change, run by hand with plain ngspice on a copy of the kit's npn13G2 card.
 
   ============================================================  =====================
   change                                                        result
@@ -332,4 +332,5 @@ of reach. The attempts so far:
 3. The same correction on the drawn array: the first extraction gave -0.51 % at slow_cold, 125 C,
    from the strip ends and the split unit devices (see Array and chopper). With the DAC's unit copy
    in two halves and the rppd at 5.22 um, dem_op on the extracted array and loop gives -0.35 to
-   +0.21 % over the nine runs, and array_op on the extracted array alone -0.20 to +0.37 %.
+   +0.21 % over the nine runs, and array_op on the extracted array alone -0.20 to +0.37 % (signoff
+   sim, and the CI run at commit 9015f2c). The row is met on the extracted array.
