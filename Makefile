@@ -47,7 +47,7 @@ build/gds/wastro_opamp.gds build/gds/wastro_bias.gds build/gds/wastro_startup.gd
 include benches/crossings/crossings.mk
 
 sensor: all
-	$(PYTHON) -m wastro.sensor --verbose
+	$(PYTHON) -m benches.sensor --verbose
 
 constants: all
 	$(PYTHON) scripts/fit_constants.py

@@ -8,7 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wastro import reading, simulate, trim  # noqa: E402
+from benches import simulate  # noqa: E402
+from wastro import reading, trim  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 VALUE = re.compile(r"^(vbe_v|dvbe_v)\s*=\s*(\S+)", re.M)

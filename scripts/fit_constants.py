@@ -15,16 +15,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wastro import simulate  # noqa: E402
+from benches import simulate  # noqa: E402
+from wastro.reading import BOLTZMANN_OVER_Q  # noqa: E402
+from wastro.trim import gain  # noqa: E402
 
 CODE_READ = 175
 TEMPERATURES = [-40.0, -15.0, 10.0, 27.0, 50.0, 75.0, 100.0, 125.0]
 TRIM_CODES = [100, 256]
-BOLTZMANN_OVER_Q = 8.617333262e-5
-
-
-def gain(code):
-    return 0.52 + code / 365.0
 
 
 def deck(temp, code):

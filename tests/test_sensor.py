@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from wastro import sensor
-from wastro.simulate import SimulationError
+from benches import sensor
+from benches.simulate import SimulationError
 
 VDDD = 1.2
 

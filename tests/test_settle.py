@@ -1,8 +1,8 @@
 import math
 import pytest
 
-from wastro import settle
-from wastro.simulate import SimulationError
+from benches import settle
+from benches.simulate import SimulationError
 
 
 def ramp_waveform(final=0.0416, settle_at=12e-6, overshoot=0.05, stop=50e-6, points=2001):

@@ -4,6 +4,8 @@ import math
 
 from . import constants
 
+BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
+
 
 def mu(vbe, dvbe, alpha=None):
     """The ratio alpha*dVBE / (VBE + alpha*dVBE) that the ADC forms."""

@@ -9,8 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from wastro.settle import read_values, seconds, settle_time  # noqa: E402
-from wastro.simulate import SimulationError, read_table  # noqa: E402
+from benches.settle import read_values, seconds, settle_time  # noqa: E402
+from benches.simulate import SimulationError, read_table  # noqa: E402
 
 START_VOLTS = 3.0
 RECOVERY_SECONDS = 20e-6

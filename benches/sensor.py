@@ -6,7 +6,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import reading, simulate, trim
+from wastro import reading, trim
+
+from . import simulate
 
 STATE_SECONDS = 2e-6
 WINDOW_SECONDS = 0.5e-6
