@@ -10,9 +10,9 @@ GDS := build/gds/wastro_array.gds build/gds/wastro_opamp.gds build/gds/wastro_bi
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic layout crossings sensor constants test unit signoff clean
+.PHONY: all netlists logic model layout crossings sensor constants test unit signoff clean
 
-all: netlists logic layout
+all: netlists logic model layout
 
 netlists: $(NETLISTS)
 
@@ -31,6 +31,12 @@ build/logic/wastro_logic.json: $(RTL) scripts/synth.tcl
 
 build/logic/wastro_logic.spice: build/logic/wastro_logic.json scripts/logic_spice.py Makefile
 	$(PYTHON) scripts/logic_spice.py --ports '$(LOGIC_PORTS)' $< $@
+
+# MODEL
+model: build/model/wastro_reading.svh
+
+build/model/wastro_reading.svh: wastro/constants.py scripts/reading_svh.py
+	$(PYTHON) scripts/reading_svh.py $@
 
 # LAYOUT
 # The scripts place the kit's own PCells, so they need the klayout module of the EDA Python.
