@@ -10,7 +10,7 @@ GDS := build/gds/wastro_array.gds build/gds/wastro_opamp.gds build/gds/wastro_bi
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic model layout crossings sensor constants test unit signoff clean
+.PHONY: all netlists logic model layout crossings curves flow flow-plot sensor constants test unit signoff clean
 
 all: netlists logic model layout
 
@@ -51,6 +51,22 @@ build/gds/wastro_opamp.gds build/gds/wastro_bias.gds build/gds/wastro_startup.gd
 	$(PYTHON_EXE) layout/wastro_loop.py $(@D)
 
 include benches/crossings/crossings.mk
+
+# FLOW
+# The routed block and its reports stay in build/flow, outside the flow's own folder.
+flow:
+	$(PYTHON) -m benches.flow
+
+flow-plot: flow
+	$(PYTHON_EXE) flow/plot.py
+
+# DATASHEET CURVES
+# Waveforms for the datasheet's plots, kept in build/: loop gain at every corner, start-up at slow_cold.
+CURVES := build/curves
+
+curves: all
+	signoff sim signoff/wastro.toml loop -j 2 --out $(CURVES)/loop
+	signoff sim signoff/wastro.toml startup -j 2 --corner slow_cold --at temp=-40 --out $(CURVES)/startup
 
 sensor: all
 	$(PYTHON) -m benches.sensor --verbose

@@ -52,6 +52,7 @@ let tloop = (tvolt * tcur - 1) / (tvolt + tcur + 2)
 let tmag = db(tloop)
 let tphase = 180 / pi * cph(tloop)
 let logfreq = log10(real(frequency))
+wrdata loop_gain.dat tmag tphase
 
 let lowmag = tmag[0]
 let lowphase = tphase[0]
