@@ -52,6 +52,37 @@ build/gds/wastro_opamp.gds build/gds/wastro_bias.gds build/gds/wastro_startup.gd
 
 include benches/crossings/crossings.mk
 
+# MODEL RECORDS
+# Datasheet records from the model bench. Each record's first line names the target that wrote it,
+# and a failed run is recorded with its reason before the target fails.
+MODEL_CORNERS := tt slow_cold fast_hot
+MODEL_SAMPLES := 200
+
+.PHONY: model-records $(MODEL_CORNERS:%=model-samples-%)
+
+model-records:
+	rm -rf build/records/model_nominal
+	mkdir -p build/records/model_nominal doc/records
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/wastro.toml model --corner $$corner --samples 0 -j 1 \
+			--out build/records/model_nominal/$$corner > build/records/model_nominal/$$corner.log 2>&1; \
+	done; true
+	$(PYTHON) -m benches.model_records errors --target $@ --out doc/records/model_error.csv \
+		$(MODEL_CORNERS:%=build/records/model_nominal/%)
+	$(PYTHON) -m benches.model_records transfer --target $@ --out doc/records/model_transfer.csv \
+		build/records/model_nominal/tt
+
+# one corner's mismatch run, the nominal run included; about 35 minutes on two cores
+$(MODEL_CORNERS:%=model-samples-%): model-samples-%:
+	rm -rf build/records/model_samples_$*
+	mkdir -p build/records/model_samples_$* doc/records
+	-signoff sim signoff/wastro.toml model --corner $* --samples $(MODEL_SAMPLES) -j 2 \
+		--out build/records/model_samples_$* > build/records/model_samples_$*.log 2>&1
+	$(PYTHON) -m benches.model_records samples --target $@ --expect $$(($(MODEL_SAMPLES) + 1)) \
+		--out doc/records/model_samples_$*.csv build/records/model_samples_$*
+	$(PYTHON) -m benches.model_records envelope --target $@ \
+		--out doc/records/model_envelope_$*.csv build/records/model_samples_$*
+
 # FLOW
 # The routed block and its reports stay in build/flow, outside the flow's own folder.
 flow:
