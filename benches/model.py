@@ -14,7 +14,9 @@ from wastro import constants, reading, trim
 
 from . import model_fit, simulate
 
-FIT_SWEEP = (-40.0, 125.0, 16.5)  # dc temp start, stop, step
+# With a 16.5 K step the sweep lost the bias core's operating point in two of 600 mismatch samples
+# (tt sample 91, slow_cold sample 111), and 11 K steps ran through both.
+FIT_SWEEP = (-40.0, 125.0, 11.0)  # dc temp start, stop, step
 AGREEMENT_TEMPS = (-25.0, 100.0)
 SIDE_CODES = (0, 511)
 CODES = trim.CODES

@@ -334,3 +334,68 @@ of reach. The attempts so far:
    in two halves and the rppd at 5.22 um, dem_op on the extracted array and loop gives -0.35 to
    +0.21 % over the nine runs, and array_op on the extracted array alone -0.20 to +0.37 % (signoff
    sim, and the CI run at commit 9015f2c). The row is met on the extracted array.
+
+Real-number model
+-----------------
+
+The model (rtl/wastro_model.sv) takes its parameters from one ngspice deck of the analog core at
+the run's corner and sample (benches/model.py). A replica of one unit source on the DAC's gate nets
+gives k(code) from a 512-code sweep at 27 C and I_ptat(T). Ten ``dc temp`` sweeps give the six DEM
+states at code 175 and states 0 and 1 at codes 0 and 511, at 16 temperatures that leave out -25 and
+100 C, where the model is compared with the transistors. The fit takes the DAC by least squares,
+each unit's mismatch from the rsil drops of the six states, then the two sides at each
+temperature, then the temperature coefficients (benches/model_fit.py).
+
+- With a constant mismatch per unit the fit left 48 uV in the six-state mean of dVBE of a mismatch
+  sample, because a unit's error falls from about 1.06 % at -40 C to 0.60 % at 125 C (the units
+  run in weak inversion). Each unit now has a second mismatch term that scales as 1/T, and the
+  residual is about 4 uV.
+- The replica and the six units drift apart with the code in a mismatch sample, so points at code
+  175 weigh 30 times more in the side fits. The taps then miss by up to about 100 uV at codes 0 and
+  511 (fit_far_code_residual_uv). Parts trim between about 80 and 250, where the miss is small.
+- The first 200-sample records (``make model-samples-CORNER``) swept temperature in 16.5 K steps.
+  Two of the 600 runs failed, tt sample 91 at -40 C and slow_cold sample 111 at -23.5 C: the DC
+  sweep lost the operating point of npn13G2 x10 in the bias core, and gmin stepping, source stepping
+  and the transient operating point all failed after it. The same decks with 11 K steps ran
+  through, so the bench now sweeps in 11 K steps, which costs about 5 s a run. The records in
+  doc/records were then made again with the 11 K bench. Whether the bias loop has a problem of its
+  own at those samples, beyond the simulator's, was not looked into with a transient.
+- Icarus 13 cannot override a string-typed parameter, so the parameter file's name is an untyped
+  parameter, and it compares names with an if-chain because a case on a string misbehaves.
+- The first model defaults were the kit card's NF and a textbook XTI and EG. The logic bench read
+  -45.2 C at -40 C and 135.7 C at 125 C and failed its 1 C tolerance at every temperature. The
+  defaults are now the fit at tt without mismatch, and the bench reads within 0.26 C.
+- A mismatch run forgotten without ``--samples 0`` ran 21 model runs on one core in 7 min, and every
+  one failed on a parameter-file bug, which was fixed.
+- Model runs by hand (signoff sim, one corner each, no mismatch): agreement 0.0095 C at tt, 0.0116 C
+  at slow_cold and 0.0078 C at fast_hot. The same bench on three mismatch samples at tt with the
+  seed left empty, so that agreement ran on a mismatched part, gave 0.015 to 0.017 C. One nominal
+  run takes about 27 s on one core, a mismatch sample about 18 s.
+- Planted DAC faults tried on the Python form of the model: the binary lines swapped moved the
+  inaccuracy to 1.1 C and k scaled by 0.5 left 3 codes of margin, so neither would be caught. The
+  planted fault exchanges the segment switches' gate lines, which leaves the part needing code -92
+  at tt.
+
+Logic and flow
+--------------
+
+- The flow's first floorplan (a core of about 40 um) stopped in the power grid (PDN-0185), because
+  the platform's grid needs about 54 um for its first pair of upper-metal straps. The core is now
+  60.48 um square in a 96.00 x 95.76 um die, on the 0.48 x 0.42 um track grid, at 43 % utilisation
+  with 116 cells. The routed block then had no violation, and 9.33 ns of setup slack (the 10 ns
+  bound on rst_n) and 0.109 ns of hold slack at the fast corner, mostly the 0.1 ns repair margin
+  (flow bench, ``signoff sim signoff/wastro.toml flow``, 58 s).
+- The flow synthesises the RTL with its own script. The routed netlist is therefore not the one
+  that the whole-circuit benches simulate from build/logic/, which scripts/synth.tcl maps on the
+  typical Liberty. Both come from the same RTL.
+- The Icarus build in /usr/bin (12.0) leaves the cell models' delayed clock and reset nets
+  undriven, which freezes every flip-flop, and does not compile the model. The benches use the
+  Icarus 13 that PATH gives, and dem_reset refuses a compile that leaves outputs stuck.
+- Icarus 13 returns 1 from $isunknown on a concatenation of known bits. The testbenches compare
+  with !== instead.
+- Nine one-line RTL slips were tried against dem_logic by hand, outside the repository, and each was
+  caught (23 to 20358 failures, each count holding the 5 reading failures of the first model
+  defaults): odd states not inverted, a one-stage synchroniser, a synchronous reset of the output
+  registers, >= in the trim decoder, first one clock late, a broken hold, a wrap at 7, rotated
+  binary lines and unit_x0_n not inverted. The planted fault is the side register a clock late (136
+  failures in the fault check of signoff run --only faults).
