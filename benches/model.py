@@ -207,23 +207,13 @@ def parse_model(lines):
 
 # TRIM AND FIGURES
 def needed_code(vbe, dvbe, code_read):
-    """The code that the trim script's prediction asks for, even beyond the range (bisection as the script does)."""
-    target = reading.mu_at(trim.TRIM_CELSIUS)
-
-    def error(code):
-        return reading.mu(*trim.predicted(vbe, dvbe, code_read, code)) - target
-
+    """The code that the trim script's prediction asks for, even beyond the range."""
     # the prediction needs a positive gain
     low, high = -0.52 * 365 + 0.5, 8 * CODES
-    if error(low) * error(high) > 0:
-        raise BenchError(f"no code from {low:.0f} to {high} trims the reading VBE={vbe:.6f} V dVBE={dvbe:.6f} V")
-    for _ in range(80):
-        middle = (low + high) / 2
-        if error(low) * error(middle) <= 0:
-            high = middle
-        else:
-            low = middle
-    return int(round((low + high) / 2))
+    try:
+        return int(round(trim.solve(vbe, dvbe, code_read, low, high)))
+    except ValueError:
+        raise BenchError(f"no code from {low:.0f} to {high} trims the reading VBE={vbe:.6f} V dVBE={dvbe:.6f} V") from None
 
 
 def trim_code(read):

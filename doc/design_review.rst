@@ -177,6 +177,22 @@ already in the circuit.
        integrates with backward Euler, and every bench keeps its decoupling, sharp edges and step
        limit.
      - design notes (Whole circuit), every whole-circuit bench at every corner in CI.
+   * - L5
+     - The Python package wastro/ mixed the product (trim script, reading, constants) with bench
+       measurement (sensor, settle, simulate), and the constants fit kept its own gain and
+       Boltzmann constant.
+     - low
+     - wastro/ holds what a test program imports (reading, trim, constants). The sensor, settle and
+       simulate modules moved into the package benches/ beside the decks, and scripts/fit_constants.py
+       imports gain() from wastro.trim and the Boltzmann constant from wastro.reading.
+     - the move itself (the unit tests and every command bench in CI import from the new places).
+   * - L6
+     - The supply row's vddd figure is taken with a 0.5 MHz clock, and the vddd current at the 50 MHz
+       clock was not stated.
+     - low
+     - The datasheet gives the vddd current at 50 MHz from the R1 crossing run (7.76 uA, schematic)
+       beside the supply row's figure at one state per 2 us.
+     - R1 crossing run; datasheet, Electrical characteristics.
    * - P1
      - A circuit fault planted in a drawn leaf's schematic changes nothing once the leaf is simulated
        from its layout.
@@ -194,6 +210,17 @@ already in the circuit.
      - The strap and the vss_sense tap stay in spice/wastro.spice, and e is an array port brought out
        on wide metal.
      - lvs on the array in CI; `signoff extract` before the first full run.
+   * - P4
+     - A model fault aimed at a locked model row reruns 20 samples at three corners on a share of the
+       cores, 15 to 30 minutes. A one-LSB DAC slip moves the reading by 0.04 C and is never caught,
+       and model_agreement cannot catch a slip that the fit follows.
+     - high
+     - The project row trim_range_nominal (model.trim_margin_codes at tt without samples, at least
+       1 code) carries the model fault: the gate lines of the DAC's segment switches exchanged, so a
+       segment feeds the units exactly when the code turns it off. One model run takes about 30 s.
+     - [[fault]] in CI at commit f6f5c07: trim_range_nominal -92 codes (the trim script asks for a
+       code below 0) against 171 without the fault. The model bench took 31 run minutes for its 63
+       runs, and the whole CI 1189 s on 8 cores.
    * - P5
      - Six DEM states at 50 MHz in transistor logic do not finish in reasonable time.
      - medium

@@ -27,12 +27,16 @@ def code_for(vbe, dvbe, code_read=None):
     """The trim code for one settled reading (six-state means of vbe and vbe5 - vbe) at 27 C."""
     code_read = constants.CODE_READ if code_read is None else code_read
     reading.mu(vbe, dvbe)  # rejects a garbled reading
+    return int(round(solve(vbe, dvbe, code_read, -0.5, CODES - 0.5)))
+
+
+def solve(vbe, dvbe, code_read, low, high):
+    """The code between low and high, not rounded, at which the predicted reading is 27 C."""
     target = reading.mu_at(TRIM_CELSIUS)
 
     def error(code):
         return reading.mu(*predicted(vbe, dvbe, code_read, code)) - target
 
-    low, high = -0.5, CODES - 0.5
     if error(low) * error(high) > 0:
         side = "highest" if error(high) > 0 else "lowest"
         raise ValueError(f"the reading VBE={vbe:.6f} V dVBE={dvbe:.6f} V needs a code beyond the {side} one")
@@ -42,7 +46,7 @@ def code_for(vbe, dvbe, code_read=None):
             high = middle
         else:
             low = middle
-    return int(round((low + high) / 2))
+    return (low + high) / 2
 
 
 def code_from_readings(read):

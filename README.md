@@ -76,36 +76,62 @@ reading predicts the new code from a model of the DAC that misses its curvature 
 from 175, and left the reading up to 0.14 C off at 27 C (trim27 bench, 10 mismatch samples at
 each corner).
 
+## Model and logic
+
+rtl/wastro_model.sv is a real-number model of the analog core. Each unit carries
+k(code) I_ptat(T) with its own mismatch, each side gives NF(T) (kT/q) ln(I/IS(T)) with its own IS
+and its rsil and rppd drops, and the chopper routes the taps to vbe and vbe5. The model bench
+(benches/model.py) fits its parameters to operating points of the analog core at the run's corner
+and sample, runs it in Icarus from -40 to 125 C around the RTL sequencer, trims it at 27 C with the
+product trim script, and compares it with the transistors at -25 and 100 C, which the fit leaves
+out.
+
+The DEM sequencer has a self-checking testbench around the model (dem_logic), a reset test of the
+synthesised netlist on the kit's cell models in Icarus (dem_reset), and goes through the kit's
+stock OpenROAD flow with a 20 ns clock at its slow and fast corners with a 5 % derate (flow/,
+benches/flow.py). The datasheet is doc/datasheet.rst.
+
 ## Results
 
 The bias loop (op-amp, bias core, start-up) and the array with the bipolar core are drawn, and
 every bench simulates their extracted netlists (capacitance only). The trim DAC, chopper, level
 shifters, vddd detector and logic stay schematic, with estimated wire loads between blocks. The
-figures below come from `signoff sim` runs of each bench on signoff/wastro.toml,
-signoff/wastro_array.toml and signoff/wastro_loop.toml with the circuit of commit fd58b6e. The CI
-run of a clean clone at commit 9015f2c repeated them with `signoff run` and gave the same figures in
-16 minutes on 8 cores (SIGNOFF OPEN on wastro.toml, SIGNOFF PASS on the other two). No figure comes
-from the model yet.
+figures below come from the CI run of a clean clone at commit f6f5c07 (`signoff run` on the three
+configurations, 1189 s on 8 cores), which ended SIGNOFF PASS on wastro.toml, wastro_array.toml and
+wastro_loop.toml. The datasheet (doc/datasheet.rst) gives them with min, typical and max.
 
 | row | limit | figure | where | from |
 | --- | --- | --- | --- | --- |
 | dvbe_sigma | 0.2 % or less | 0.106 % (a single static state: 3.2 %) | tt, 30 mismatch samples | extracted array and loop |
 | dvbe_error | within 0.5 % | -0.35 to +0.21 % | 3 corners at -40, 27 and 125 C | extracted array and loop |
+| inaccuracy | within 2.0 C | 0.44 C worst (tt 0.28 C); 0.066 to 0.21 C without mismatch | 3 corners, 20 mismatch samples each, -40 to 125 C in 1 C steps | model |
+| inaccuracy_stretch | within 1.0 C | 0.44 C | as inaccuracy | model |
 | phase_margin | 55 deg or more | 83.8 to 85.0 deg, crossover 0.54 to 0.70 MHz | 3 corners at -40, 27 and 125 C | extracted loop |
 | startup | 20 us or less | 0 to 6.12 us | 3 corners, -40 and 125 C, 1 and 100 us ramps | extracted array and loop |
-| supply_current | 25 uA or less | 16.5 uA (vddd 0.31 uA with one state per 2 us clock period, 7.76 uA at 50 MHz in the R1 crossing run on the schematic) | tt, code 256 | extracted array and loop |
+| supply_current | 25 uA or less | 16.5 uA (vddd 0.31 uA with one state per 2 us; 7.76 uA at 50 MHz in the R1 crossing run on the schematic) | tt, code 256 | extracted array and loop |
 | trim_step | 0.1 C or less | 0.056 to 0.069 C | 3 corners at 27 C, 10 samples each | extracted array and loop |
+| trim_range | 1 code or more | 89 codes (tt 134) | 3 corners, 20 mismatch samples each | model |
 | main_typical | within 2 C | -0.069 and +0.060 C | tt, -40 and 125 C | extracted array and loop |
-| main_corners | within 2 C | -0.20 to +0.21 C (tt -0.069 and +0.060 C) | 3 corners, -40 and 125 C | extracted array and loop |
+| main_corners | within 2 C | -0.20 to +0.21 C | 3 corners, -40 and 125 C | extracted array and loop |
+| model_agreement | 0.2 C or less | 0.0067 to 0.0098 C | 3 corners, -25 and 100 C (outside the fit) | model against extracted array and loop |
+| logic_bench | 0 failures | 0 | RTL around the model | Icarus |
+| logic_reset | 0 unknown outputs | 0 | synthesised netlist on the kit's cell models | Icarus |
+| flow_setup_slack, flow_hold_slack | 0 ns or more | 9.33 ns, 0.109 ns | routed logic, slow and fast corners | OpenROAD flow |
+| flow_derate, flow_clock_period | 5 % or more, 20 ns or less | 5 %, 20 ns | | OpenROAD flow |
+| flow_route_violations | 0 | 0 | | OpenROAD flow |
 | array_dvbe_error | within 0.5 % | -0.20 to +0.37 % | 3 corners at -40, 27 and 125 C, array alone | extracted array |
 | loop_phase_margin | 55 deg or more | 83.8 to 85.0 deg | 3 corners at -40, 27 and 125 C, loop alone | extracted loop |
 | trim_residual (own row) | within 0.045 C | -0.044 to +0.017 C (one reading: up to 0.14 C) | 3 corners at 27 C, 10 samples each | extracted array and loop |
-| inaccuracy, inaccuracy_stretch, trim_range, model_agreement | | not built | | pending |
-| logic_bench, logic_reset, flow rows | | not built | | pending |
+| trim_range_nominal (own row) | 1 code or more | 171 codes | tt, no mismatch | model |
 
-Both drawn blocks pass the kit's DRC with no error and match their schematics in LVS. Two planted
-faults are caught in CI: the chopper taking vbe5 from x instead of xm (dvbe_error, +11.6 to +19.0 %
-at tt) and one npn13G2 of side X strapped to side Y in the array script (lvs). The sensor bench also
+The 200-sample model records (`make model-samples-CORNER`, doc/records/) are given in the
+datasheet and the design notes.
+
+Both drawn blocks pass the kit's DRC with no error and match their schematics in LVS. Four planted
+faults are caught in CI: the chopper taking vbe5 from x instead of xm (dvbe_error, +11.3 to +19.4 %),
+one npn13G2 of side X strapped to side Y in the array script (lvs), the gate lines of the DAC's
+segment switches exchanged (trim_range_nominal, -92 codes) and the side register of the sequencer a
+clock late (logic_bench, 136 failures). The sensor bench also
 prints the whole-rotation mean of dVBE beside the settled one. It lies 0.6 to 1.1 % lower, from the
 settling after each state change, which is why the reading uses the settled states. The crossing
 runs outside CI (passives against transistors, fast and hot at low supply, the 50 MHz clock, power
@@ -129,25 +155,32 @@ common-centroid npn13G2 grid and compensation capacitor, and start-up.
 The project needs the sign-off command `signoff`, which is installed on the machine and judges
 every figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every miss stands in signoff/pending with its reason. It also
-needs ngspice, xschem, Yosys (with read_slang) and the IHP SG13G2 kit under $PDK_ROOT, as the
-machine provides them, and pytest, which the CI script installs.
+needs ngspice, xschem, Yosys (with read_slang), Icarus Verilog 13 (the one that PATH gives; the
+older build in /usr/bin does not compile the model), OpenROAD with the OpenROAD-flow-scripts in
+$FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT, as the machine provides them, and pytest, numpy
+and matplotlib, which the CI script installs.
 
 On a fresh machine, set up and test with:
 
 ```
-python3 -m pip install pytest && make    # the unit-test runner, then netlists and synthesised logic
+python3 -m pip install pytest numpy matplotlib && make    # then netlists, logic, model constants, layouts
 make test                                # unit tests, then signoff run on every configuration
 ```
 
 `bash .ci/run` does both in a clean clone, installs make and rsync from Debian where they are
 missing, prints signoff/pending and the wall time of each bench.
 
-Other targets: `make` builds the xschem netlists, the synthesised logic and the two layouts,
-`make layout` draws the layouts alone into build/gds/, `make sensor` runs the whole macro at the
-typical corner and prints VBE, dVBE per state, the six-state mean, mu and the temperature,
-`make constants` fits the reading constants again, and `make crossings` runs the crossing cases
-outside CI into build/crossings/. The layout scripts need the klayout module of the Python in
-$PYTHON_EXE (default /opt/eda/bin/python3).
+Other targets: `make` builds the xschem netlists, the synthesised logic, the model's reading
+constants and the two layouts, `make layout` draws the layouts alone into build/gds/, `make sensor`
+runs the whole macro at the typical corner and prints VBE, dVBE per state, the six-state mean, mu
+and the temperature, `make constants` fits the reading constants again, and `make crossings` runs
+the crossing cases outside CI into build/crossings/. `make flow` runs the OpenROAD flow of the logic
+into build/flow/ and `make flow-plot` draws its picture. `make model-records` and
+`make model-samples-tt` (and `-slow_cold`, `-fast_hot`, 200 mismatch samples each) write the model's
+long records into doc/records/, failures included. `make curves` runs the loop and start-up
+benches for the datasheet's plots, and `python3 scripts/datasheet_plots.py` draws them from those
+runs, the records and signoff's spec/values.csv. The layout scripts need the klayout module of the
+Python in $PYTHON_EXE (default /opt/eda/bin/python3).
 
 ## Layout of the repository
 
@@ -155,11 +188,12 @@ $PYTHON_EXE (default /opt/eda/bin/python3).
 | --- | --- |
 | xschem/ | leaf schematics, one block a file |
 | spice/ | the hand-written top level and the generated reading constants |
-| rtl/ | DEM sequencer and trim decoder |
-| benches/ | ngspice testbenches for signoff, and benches/crossings/ for the crossing runs |
+| rtl/ | DEM sequencer, trim decoder and the real-number model |
+| flow/ | OpenROAD flow settings and constraints of the logic |
+| benches/ | ngspice testbenches and the command benches' Python (sensor, start-up settling, model, logic, flow), and benches/crossings/ for the crossing runs |
 | layout/ | KLayout scripts of the drawn array and bias loop |
-| wastro/ | reading, trim script, start-up and sensor measurements |
-| scripts/ | synthesis, the logic netlist writer, the constants fit |
+| wastro/ | the product package: reading, constants and the trim script |
+| scripts/ | synthesis, the logic netlist writer, the constants fit, the datasheet plots |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
-| doc/ | design review, design notes, layout pictures |
+| doc/ | datasheet, design review, design notes, plots and layout pictures, records of the long model runs |
 | tests/ | unit tests, their cases, and the planted faults in tests/faults/ |
