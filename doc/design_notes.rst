@@ -347,19 +347,21 @@ each unit's mismatch from the rsil drops of the six states, then the two sides a
 temperature, then the temperature coefficients (benches/model_fit.py).
 
 - With a constant mismatch per unit the fit left 48 uV in the six-state mean of dVBE of a mismatch
-  sample, because a unit's error falls from about 1.06 % at -40 C to 0.60 % at 125 C (the units
-  run in weak inversion). Each unit now has a second mismatch term that scales as 1/T, and the
-  residual is about 4 uV.
+  sample, because a unit's error falls from about 1.06 % at -40 C to 0.60 % at 125 C. Each unit now has a second mismatch term that scales as 1/T, and the residual
+  is about 4 uV.
 - The replica and the six units drift apart with the code in a mismatch sample, so points at code
   175 weigh 30 times more in the side fits. The taps then miss by up to about 100 uV at codes 0 and
-  511 (fit_far_code_residual_uv). Parts trim between about 80 and 250, where the miss is small.
+  511 (fit_far_code_residual_uv). Parts trim between codes 89 and 284 in the 600 samples of the
+  records, where the miss is small.
 - The first 200-sample records (``make model-samples-CORNER``) swept temperature in 16.5 K steps.
   Two of the 600 runs failed, tt sample 91 at -40 C and slow_cold sample 111 at -23.5 C: the DC
   sweep lost the operating point of npn13G2 x10 in the bias core, and gmin stepping, source stepping
-  and the transient operating point all failed after it. The same decks with 11 K steps ran
-  through, so the bench now sweeps in 11 K steps, which costs about 5 s a run. The records in
-  doc/records were then made again with the 11 K bench. Whether the bias loop has a problem of its
-  own at those samples, beyond the simulator's, was not looked into with a transient.
+  and the transient operating point all failed after it. The same decks with 11 K steps ran through,
+  so the bench now sweeps in 11 K steps, which costs about 5 s a run. The records in doc/records
+  were then made again with the 11 K bench, and all 603 runs finished: worst inaccuracy 0.32 C at
+  tt, 0.42 C at slow_cold and 0.52 C at fast_hot, and 89 codes of margin at the least. Whether the
+  bias loop has a problem of its own at those samples, beyond the simulator's, was not looked into
+  with a transient.
 - Icarus 13 cannot override a string-typed parameter, so the parameter file's name is an untyped
   parameter, and it compares names with an if-chain because a case on a string misbehaves.
 - The first model defaults were the kit card's NF and a textbook XTI and EG. The logic bench read
@@ -367,10 +369,11 @@ temperature, then the temperature coefficients (benches/model_fit.py).
   defaults are now the fit at tt without mismatch, and the bench reads within 0.26 C.
 - A mismatch run forgotten without ``--samples 0`` ran 21 model runs on one core in 7 min, and every
   one failed on a parameter-file bug, which was fixed.
-- Model runs by hand (signoff sim, one corner each, no mismatch): agreement 0.0095 C at tt, 0.0116 C
-  at slow_cold and 0.0078 C at fast_hot. The same bench on three mismatch samples at tt with the
-  seed left empty, so that agreement ran on a mismatched part, gave 0.015 to 0.017 C. One nominal
-  run takes about 27 s on one core, a mismatch sample about 18 s.
+- Model runs by hand with the 16.5 K sweep (signoff sim, one corner each, no mismatch): agreement
+  0.0095 C at tt, 0.0116 C at slow_cold and 0.0078 C at fast_hot. The CI run at commit f6f5c07, with
+  11 K steps, gave 0.0081, 0.0098 and 0.0067 C. The same bench on three mismatch samples at tt with
+  the seed left empty, so that agreement ran on a mismatched part, gave 0.015 to 0.017 C. One
+  nominal run takes about 27 s on one core, a mismatch sample about 18 s.
 - Planted DAC faults tried on the Python form of the model: the binary lines swapped moved the
   inaccuracy to 1.1 C and k scaled by 0.5 left 3 codes of margin, so neither would be caught. The
   planted fault exchanges the segment switches' gate lines, which leaves the part needing code -92

@@ -73,7 +73,7 @@ def read_record(path):
     table = list(csv.DictReader(lines[1:]))
     if not table:
         raise PlotError(f"{path} holds no rows")
-    return lines[0].lstrip("# ").strip(), table
+    return lines[0].lstrip("# ").strip().removeprefix("written by "), table
 
 
 def finish(figure, axes, caption, path):
@@ -136,14 +136,61 @@ def plot_startup(curves, out):
         raise PlotError(f"no slow_cold start-up runs under {curves / 'startup/spec/startup'} (run make curves)")
     for folder in folders:
         time, dvbe, _ = read_columns(folder / "startup.dat", 2)
-        ramp = re.search(r"ramp_([0-9.]+u)", folder.name)
-        axes.plot([1e6 * value for value in time], [1e3 * value for value in dvbe], linewidth=0.9,
-                  label=f"ramp {ramp.group(1) if ramp else folder.name}s")
-    axes.set_xlabel("time (µs)")
+        ramp = re.search(r"ramp_([0-9.]+)u", folder.name)
+        if not ramp:
+            raise PlotError(f"no ramp in the run folder's name {folder.name}")
+        # slow_cold runs vdda at 3.0 V, so the supply reaches 3.0 V at the end of the ramp
+        start = float(ramp.group(1))
+        axes.semilogy([1e6 * value - start for value in time], [max(1e3 * value, 1e-3) for value in dvbe],
+                      linewidth=0.9, label=f"ramp {ramp.group(1)} µs")
+    final = 1e3 * dvbe[-1]
+    axes.axhspan(0.99 * final, 1.01 * final, color="0.8", zorder=0, label="final ±1 %")
+    axes.set_xlim(-50, 25)
+    axes.set_ylim(0.1, 1000)
+    axes.set_xlabel("time after vdda reaches 3.0 V (µs)")
     axes.set_ylabel("ΔVBE (mV)")
     axes.legend(fontsize=7)
     finish(figure, axes, "scripts/datasheet_plots.py from make curves (signoff sim, startup bench, slow_cold, -40 °C, "
            "vdda ramps to 3.0 V); whole circuit, array and bias loop extracted", out / "startup.png")
+
+
+# INACCURACY AFTER TRIM
+def plot_inaccuracy(records, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    command, nominal = read_record(records / "model_error.csv")
+    sources = [command]
+    for corner in CORNERS:
+        envelope_command, envelope = read_record(records / f"model_envelope_{corner}.csv")
+        sources.append(envelope_command)
+        temps = [float(row["temp_c"]) for row in envelope]
+        axes.fill_between(temps, [float(row["least_c"]) for row in envelope],
+                          [float(row["greatest_c"]) for row in envelope], color=COLOURS[corner], alpha=0.18,
+                          linewidth=0, label=f"{corner}, {envelope[0]['runs']} runs")
+        column = f"error_{corner}_c"
+        if column not in nominal[0]:
+            raise PlotError(f"model_error.csv holds no column {column}")
+        axes.plot([float(row["temp_c"]) for row in nominal], [float(row[column]) for row in nominal],
+                  color=COLOURS[corner], linewidth=1.0)
+    axes.axhline(0, color="0.5", linewidth=0.5)
+    axes.set_xlabel("temperature (°C)")
+    axes.set_ylabel("error after trim at 27 °C (°C)")
+    axes.legend(fontsize=7)
+    finish(figure, axes, "scripts/datasheet_plots.py from doc/records (" + ", ".join(sorted(set(sources)))
+           + "); model fitted to transistors, lines without mismatch, bands over every mismatch sample",
+           out / "inaccuracy.png")
+
+
+# TRIM TRANSFER
+def plot_transfer(records, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    command, table = read_record(records / "model_transfer.csv")
+    axes.plot([int(row["code"]) for row in table], [float(row["reading_c"]) for row in table], linewidth=1.0)
+    axes.axvline(175, color="0.5", linewidth=0.6, linestyle="--")
+    axes.axhline(27, color="0.5", linewidth=0.6, linestyle="--")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("reading at 27 °C (°C)")
+    finish(figure, axes, f"scripts/datasheet_plots.py from doc/records/model_transfer.csv ({command}); "
+           "model fitted at tt without mismatch", out / "trim_transfer.png")
 
 
 def main(argv=None):
@@ -151,6 +198,7 @@ def main(argv=None):
     parser.add_argument("--values", default=str(ROOT / "build/signoff/wastro/spec/values.csv"))
     parser.add_argument("--run", default="signoff run signoff/wastro.toml", help="the run that wrote values.csv")
     parser.add_argument("--curves", default=str(ROOT / "build/curves"))
+    parser.add_argument("--records", default=str(ROOT / "doc/records"))
     parser.add_argument("--out", default=str(ROOT / "doc/img"))
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
@@ -160,6 +208,8 @@ def main(argv=None):
         plot_dvbe_error(values, arguments.run, out)
         plot_loop(Path(arguments.curves), out)
         plot_startup(Path(arguments.curves), out)
+        plot_inaccuracy(Path(arguments.records), out)
+        plot_transfer(Path(arguments.records), out)
     except (PlotError, OSError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

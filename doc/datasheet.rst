@@ -1,0 +1,377 @@
+WASTRO thermal sensor macro
+===========================
+
+WASTRO is a trimmed thermal-sensing hard macro for a processor die on IHP SG13G2. Two sides of
+diode-connected npn13G2, eight devices each, run at a 1:5 current ratio from six equal unit current
+sources. A DEM sequencer rotates the six units through the ratio and alternates the two sides, so
+unit and transistor mismatch cancel in the mean of six states. The macro delivers VBE of the 1-unit
+side and dVBE between the sides to the processor's on-die ADC, which forms
+
+    mu = alpha dVBE / (VBE + alpha dVBE)
+
+and maps mu to temperature by a second-order polynomial. A one-point trim at 27 °C scales the
+current of all six units together, which moves VBE and leaves the ratio alone.
+
+The macro runs from a 3.0 to 3.6 V analog supply on sg13_hv devices. Its sequencer and trim decoder
+run from the processor's 1.2 V core supply and are placed as standard cells.
+
+Block diagram
+-------------
+
+::
+
+         vddd domain (1.2 V)  |              vdda domain (3.0 to 3.6 V)
+                              |
+ clk, rst_n, step +---------+ |  +---------+  vbp  +-----------+
+ ---------------->| DEM     | |  | startup |------>| bias loop |<--> opamp
+ state, first <---| logic   | |  +---------+       +-----------+
+ trim[8:0] ------>|         | |                          | vbp, vbpc
+                  +---------+ |                          v
+                    |  unit_x, side_x              +-----------+ vbu, vbuc  +----------------+
+                    +------> 27 level shifters --->| trim DAC  |----------->| array          |
+                    |  15 unary + 5 binary trim    +-----------+            | 6 unit sources |
+                              |   ux, uxb, sx, sxb at vdda ---------------->| 12 switches    |
+                              |   vddd detector holds the lines             | X, Y: 8 npn13G2|
+                              |     vbe, vbe5 <-- +---------+ <-- x, xm, -- | rsil + rppd    |
+                              |     vss_sense <-- | chopper |     y, ym     +----------------+
+                              |                   +---------+
+
+The bias loop forces the dVBE of a 2 : 16 npn13G2 pair across a 55 kOhm rppd resistor with a
+PMOS-input folded-cascode op-amp, which gives a PTAT current of about 1 uA at 27 °C. The trim DAC
+mirrors it once and drives the gates of the six cascoded unit sources, each of which carries
+k I_ptat with
+
+    k = 0.52 + code / 365
+
+Each side carries about 2.4 kOhm of rsil and 350 Ohm of rppd in series with its diodes. vbe is
+tapped above both resistors of the 1-unit side and vbe5 between them on the 5-unit side, so no tap
+carries current. The reading gains I (4 Rppd - Rsil), a PTAT current times a resistance that falls
+with temperature, which cancels most of the slope of the npn13G2's emission coefficient.
+
+Pins
+----
+
+========== ============= ============ =============================================================
+pin        direction     domain       description
+========== ============= ============ =============================================================
+vdda       supply        3.0 to 3.6 V analog supply
+vddd       supply        1.08 to      logic supply, shared with the processor core
+                         1.32 V
+vss        ground                     one ground for both domains
+clk        input         vddd         logic clock, 50 MHz at most
+rst_n      input         vddd         asynchronous reset, active low
+step       input         vddd         the state advances on a rising clk edge while step is high
+trim[8:0]  input         vddd         static trim code, 175 is nominal and 256 the mid code
+state[2:0] output        vddd         DEM state
+first      output        vddd         high in state 0
+vbe        analog output              VBE of the 1-unit side
+vbe5       analog output              VBE of the 5-unit side, dVBE = vbe5 - vbe
+vss_sense  analog output              Kelvin tap on the emitters' common node, carries no current
+========== ============= ============ =============================================================
+
+While vddd is absent, a vddd detector holds every level shifter at its power-up level, which is the
+state-0 pattern on the unit and side lines and a fixed trim code.
+
+Operating conditions
+--------------------
+
+=============================== ========== ========== ========== ====
+parameter                       min        typ        max        unit
+=============================== ========== ========== ========== ====
+vdda                            3.0        3.3        3.6        V
+vddd                            1.08       1.2        1.32       V
+junction temperature            -40                   125        °C
+clk frequency                                         50         MHz
+state length                    2                                us
+ADC sampling capacitance        2                                pF
+=============================== ========== ========== ========== ====
+
+The characterisation corners are tt (tt, 3.3 V, 27 °C, vddd 1.2 V), slow_cold (ss, 3.0 V, -40 °C,
+resistors, capacitors and npn13G2 at their worst-case cards, vddd 1.08 V) and fast_hot (ff, 3.6 V,
+125 °C, best-case cards, vddd 1.32 V). Rows taken at other temperatures say so.
+
+DEM sequence and timing
+-----------------------
+
+===== =========== ======================= =========== ======
+state 1-unit side unit on the 1-unit side unit_x[5:0] side_x
+===== =========== ======================= =========== ======
+0     X           0                       000001      1
+1     Y           1                       111101      0
+2     X           2                       000100      1
+3     Y           3                       110111      0
+4     X           4                       010000      1
+5     Y           5                       011111      0
+===== =========== ======================= =========== ======
+
+Bit i of unit_x steers unit i to side X. The state advances on a rising clk edge while step is
+high and holds while step is low. The ADC's controller raises step for one clock once per
+conversion. State, unit lines and side line leave registers clocked on the same edge, so no decode
+glitch reaches the array, and the chopper moves with the units. rst_n clears the outputs to state 0
+at once. The sequencer restarts two clk edges after rst_n is released, behind a two-stage reset
+synchroniser.
+
+The source impedance of vbe is NF kT/(q I), 21 to 55 kOhm over corners and codes, so a state
+settles to 10 ppm in 0.6 to 1.5 us into the 2 pF sampling capacitor. A state must last 2 us or more.
+
+ADC sampling
+------------
+
+The ADC converts vbe - vss_sense and vbe5 - vbe. Its sampling capacitors must track both outputs
+from the start of each state and hold in the last 0.5 us of the state. A capacitor that is
+connected only in that window starts discharged and reads several mV low, because it charges
+through the 21 to 55 kOhm source. The reading is the mean of the six settled states of one
+rotation. The whole-rotation mean of dVBE, averaged over the transients after each state change,
+lies 0.6 to 1.1 % lower than the settled mean in the sensor bench, so it must not be used.
+
+The ADC forms mu with alpha and maps it with the second-order map, both product constants fitted
+at the typical corner and code 175 by scripts/fit_constants.py (wastro/constants.py):
+
+=============== ===================
+constant        value
+=============== ===================
+alpha           10.8762
+map             T = -285.734 + 764.089 mu - 65.544 mu^2 (°C)
+=============== ===================
+
+Trim
+----
+
+A part is trimmed at 27 °C from two readings. The first is taken at code 175. The trim script
+turns it into a code, the code is applied, and a second reading is taken at that code. The script
+turns the second reading into the final code:
+
+::
+
+    python3 -m wastro.trim --vbe $VBE1 --dvbe $DVBE1                       # first reading, code 175
+    python3 -m wastro.trim --vbe $VBE2 --dvbe $DVBE2 --code-read $CODE1    # second reading, at CODE1
+
+Each reading is the six-state mean of vbe - vss_sense and of vbe5 - vbe, in volts. The script
+predicts the reading at another code from the unit current's gain and the series-resistor term at
+27 °C. It refuses a reading that needs a code beyond either end of the range, with exit status 1.
+A single reading predicts far codes from a model of the DAC that misses its curvature and mismatch,
+and left the reading up to 0.14 °C off at 27 °C, so production takes the second reading.
+
+Electrical characteristics
+--------------------------
+
+The figures below come from the CI run of commit f6f5c07 (``signoff run`` on every configuration
+in signoff/, signoff's spec/values.csv), unless a row names another run. The source column says
+what was simulated: X for transistors with the array and the bias loop extracted from their layouts
+(capacitance only) and the DAC, chopper, level shifters, vddd detector and logic as schematics,
+S for schematics only, and M for the real-number model fitted to transistor operating points of the
+same corner and sample, and flow for OpenROAD's own timing of the routed logic at its slow and fast
+Liberty corners. Min and max are taken over the three corners and the listed temperatures, typ at
+tt. The static single-state sigma comes from the dvbe_static_mv that the dem_op bench prints for
+the same 30 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 8 8 8 6 10
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - source
+   * - dVBE error against (kT/q) ln 5, DEM mean, untrimmed
+     - code 175, -40, 27 and 125 °C
+     - -0.35
+     - -0.075
+     - +0.21
+     - %
+     - X
+   * - dVBE sigma over mean, DEM mean
+     - tt, 27 °C, 30 mismatch samples
+     -
+     - 0.106
+     -
+     - %
+     - X
+   * - dVBE sigma over mean, one static state
+     - tt, 27 °C, 30 mismatch samples
+     -
+     - 3.2
+     -
+     - %
+     - X
+   * - inaccuracy after trim, worst over -40 to 125 °C
+     - 20 mismatch samples at each corner
+     -
+     - 0.28
+     - 0.44
+     - °C
+     - M
+   * - inaccuracy after trim, worst over -40 to 125 °C
+     - 200 mismatch samples at each corner, ``make model-samples-CORNER``
+     -
+     - 0.32
+     - 0.52
+     - °C
+     - M
+   * - inaccuracy after trim, worst over -40 to 125 °C
+     - no mismatch
+     -
+     - 0.066
+     - 0.21
+     - °C
+     - M
+   * - temperature error after trim, whole circuit
+     - -40 and 125 °C, no mismatch
+     - -0.20
+     - -0.069, +0.060
+     - +0.21
+     - °C
+     - X
+   * - model against transistors, trimmed reading
+     - -25 and 100 °C, no mismatch
+     -
+     - 0.008
+     - 0.010
+     - °C
+     - M, X
+   * - trim range margin
+     - codes to spare at the nearer end, 20 samples at each corner
+     - 89
+     - 134
+     -
+     - codes
+     - M
+   * - trim code picked at 27 °C
+     - 200 mismatch samples at each corner, ``make model-samples-CORNER``
+     - 89
+     - 134 to 233
+     - 284
+     -
+     - M
+   * - largest trim step at 27 °C
+     - over all 512 codes, 10 samples
+     - 0.056
+     - 0.068
+     - 0.069
+     - °C
+     - X
+   * - reading at 27 °C after the two-reading trim
+     - 10 samples at each corner
+     - -0.044
+     - -0.005 to +0.017
+     - +0.017
+     - °C
+     - X
+   * - op-amp loop phase margin
+     - -40, 27 and 125 °C
+     - 83.8
+     - 84.1
+     - 85.0
+     - deg
+     - X
+   * - op-amp loop crossover
+     - -40, 27 and 125 °C
+     - 0.54
+     - 0.59
+     - 0.70
+     - MHz
+     - X
+   * - start-up, dVBE within 1 % after vdda reaches 3.0 V
+     - -40 and 125 °C, 1 us and 100 us ramps
+     - 0
+     - 5.51
+     - 6.12
+     - us
+     - X
+   * - vdda supply current
+     - code 256, sequencer stepping one state per 2 us
+     -
+     - 16.5
+     -
+     - uA
+     - X
+   * - vddd supply current
+     - clk at 0.5 MHz, one state per 2 us
+     -
+     - 0.306
+     -
+     - uA
+     - X
+   * - vddd supply current
+     - clk at 50 MHz, one state per 2 us
+     -
+     - 7.76
+     -
+     - uA
+     - S, R1 crossing run
+   * - setup slack of the routed logic
+     - 20 ns clock, slow and fast corners, 5 % derate
+     - 9.33
+     -
+     -
+     - ns
+     - flow
+   * - hold slack of the routed logic
+     - 20 ns clock, slow and fast corners, 5 % derate
+     - 0.109
+     -
+     -
+     - ns
+     - flow
+
+Not characterised: noise (no .noise estimate of the outputs has been run), supply rejection, and
+the vddd current at 50 MHz on the extracted layouts.
+
+Plots
+-----
+
+The plots are made by scripts/datasheet_plots.py, whose caption under each plot names its source.
+dVBE error comes from signoff's spec/values.csv of the CI run, loop gain and start-up from
+``make curves`` (signoff sim runs of the loop and startup benches), and inaccuracy and the trim
+transfer from the model records in doc/records (``make model-records`` and
+``make model-samples-tt``, ``-slow_cold`` and ``-fast_hot``).
+
+.. figure:: img/dvbe_error.png
+
+   DEM-averaged dVBE error against (kT/q) ln 5, untrimmed, at code 175.
+
+.. figure:: img/inaccuracy.png
+
+   Temperature error after the two-reading trim at 27 °C (model). Lines are the runs without
+   mismatch, bands span every mismatch sample of the corner.
+
+.. figure:: img/trim_transfer.png
+
+   Reading at 27 °C against the trim code (model at tt without mismatch, before trim). It falls from
+   34.2 °C at code 0 to 17.5 °C at code 511, by 0.054 °C a code at the low end and 0.024 °C at the
+   high end. The transistors' largest step, with DAC mismatch, is in the characteristics table.
+
+.. figure:: img/startup.png
+
+   dVBE at slow_cold, -40 °C, for vdda ramps of 1 us and 100 us, against the time after vdda
+   reaches 3.0 V.
+
+.. figure:: img/loop_gain.png
+
+   Loop gain and phase of the op-amp bias loop at every corner (Tian probe at vbp).
+
+Layout
+------
+
+The array and the bias loop are drawn by KLayout scripts on the kit's PCells (layout/) and pass
+the kit's DRC with no error and LVS against their schematics. The logic is placed and routed by the
+kit's stock OpenROAD flow (flow/, ``make flow``).
+
+.. figure:: img/wastro_array.png
+
+   Unit array and bipolar core. The 4 x 4 npn13G2 core (X Y Y X, Y X X Y, Y X X Y, X Y Y X) sits in
+   a ring of 20 dummies, the rsil strips (dummy, X Y Y X X Y Y X, dummy) beside it, the rppd pair
+   above, and the unit sources in W = 1 um halves, 0 to 5 then 5 to 0, with a dummy at each end.
+
+.. figure:: img/wastro_loop.png
+
+   Bias loop: op-amp, bias core with its common-centroid npn13G2 grid and compensation capacitor,
+   and start-up.
+
+.. figure:: img/wastro_logic.png
+
+   DEM sequencer and trim decoder, 116 standard cells in a 96 x 96 um block, routed with no
+   violation (``make flow-plot``).
