@@ -124,8 +124,8 @@ wastro_loop.toml. The datasheet (doc/datasheet.rst) gives them with min, typical
 | trim_residual (own row) | within 0.045 C | -0.044 to +0.017 C (one reading: up to 0.14 C) | 3 corners at 27 C, 10 samples each | extracted array and loop |
 | trim_range_nominal (own row) | 1 code or more | 171 codes | tt, no mismatch | model |
 
-The 200-sample model records (`make model-samples-CORNER`, doc/records/) ran after that CI run
-with the same model bench: all 603 runs finished, with a worst inaccuracy of 0.32 C at tt, 0.42 C
+The 200-sample model records (`make model-samples-CORNER`, doc/records/) ran after that CI run,
+on the same circuit and fit: all 603 runs finished, with a worst inaccuracy of 0.32 C at tt, 0.42 C
 at slow_cold and 0.52 C at fast_hot, and 89 codes of trim margin at the least.
 
 Both drawn blocks pass the kit's DRC with no error and match their schematics in LVS. Four planted
