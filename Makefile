@@ -6,7 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON_EXE ?= /opt/eda/bin/python3
-GDS := build/gds/wastro_array.gds build/gds/wastro_opamp.gds build/gds/wastro_bias.gds build/gds/wastro_startup.gds
+GDS := build/gds/wastro_array.gds build/gds/wastro_opamp.gds build/gds/wastro_bias.gds build/gds/wastro_startup.gds \
+       build/gds/wastro_trim_dac.gds build/gds/wastro_chopper.gds build/gds/wastro_level_shifter.gds \
+       build/gds/wastro_vddd_detect.gds
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
@@ -50,6 +52,18 @@ build/gds/wastro_opamp.gds build/gds/wastro_bias.gds build/gds/wastro_startup.gd
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/wastro_loop.py $(@D)
 
+build/gds/wastro_trim_dac.gds: layout/wastro_dac.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/wastro_dac.py $(@D)
+
+build/gds/wastro_chopper.gds: layout/wastro_chopper.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/wastro_chopper.py $(@D)
+
+build/gds/wastro_level_shifter.gds build/gds/wastro_vddd_detect.gds &: layout/wastro_control.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/wastro_control.py $(@D)
+
 include benches/crossings/crossings.mk
 
 # MODEL RECORDS
@@ -92,12 +106,15 @@ flow-plot: flow
 	$(PYTHON_EXE) flow/plot.py
 
 # DATASHEET CURVES
-# Waveforms for the datasheet's plots, kept in build/: loop gain at every corner, start-up at slow_cold.
+# Waveforms for the datasheet's plots, kept in build/: loop gain, noise and supply rejection at every
+# corner, start-up at slow_cold.
 CURVES := build/curves
 
 curves: all
 	signoff sim signoff/wastro.toml loop -j 2 --out $(CURVES)/loop
 	signoff sim signoff/wastro.toml startup -j 2 --corner slow_cold --at temp=-40 --out $(CURVES)/startup
+	signoff sim signoff/wastro.toml noise -j 2 --at temp=27 --out $(CURVES)/noise
+	signoff sim signoff/wastro.toml psrr -j 2 --out $(CURVES)/psrr
 
 sensor: all
 	$(PYTHON) -m benches.sensor --verbose
@@ -108,9 +125,18 @@ constants: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so that the long runs of one fill the cores that the tail of
+# another leaves idle. Each run's output is printed whole once all have ended.
+SIGNOFF_RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+
 signoff: all
-	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
-		echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/signoff-logs
+	@for config in $(SIGNOFF_RUNS); do name=$$(basename $$config .toml); \
+		( signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(SIGNOFF_RUNS); do name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/signoff-logs/$$name.log; \
+		[ "$$(cat build/signoff-logs/$$name.status)" = 0 ] || status=1; done; exit $$status
 
 test: unit signoff
 

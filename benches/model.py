@@ -18,6 +18,9 @@ from . import model_fit, simulate
 # (tt sample 91, slow_cold sample 111), and 11 K steps ran through both.
 FIT_SWEEP = (-40.0, 125.0, 11.0)  # dc temp start, stop, step
 AGREEMENT_TEMPS = (-25.0, 100.0)
+# The agreement sweep starts hot and steps down: a mismatch sample at fast_hot (sample 1) found no
+# operating point at -25 C when its sweep started there.
+AGREEMENT_STEP = 12.5
 SIDE_CODES = (0, 511)
 CODES = trim.CODES
 STATES = model_fit.UNITS
@@ -114,7 +117,7 @@ def agreement_deck(header, code, vdd):
     low, high = AGREEMENT_TEMPS
     control = [".control", "set num_threads=1"]
     for state in range(STATES):
-        control += [*set_case(code, state, vdd), f"dc temp {low} {high} {high - low}", *TAP_VECTORS,
+        control += [*set_case(code, state, vdd), f"dc temp {high} {low} {-AGREEMENT_STEP}", *TAP_VECTORS,
                     f"wrdata agree_{state}.txt tap_vbe tap_vbe5"]
     return "\n".join([header, *netlist(vdd), *control, ".endc", ".end"]) + "\n"
 
@@ -154,10 +157,18 @@ def simulate_fit(folder, header, vdd):
 
 def simulate_agreement(folder, header, code, vdd):
     simulate.run(agreement_deck(header, code, vdd), folder, "agreement")
-    pairs = [table(folder / f"agree_{state}.txt", 2, AGREEMENT_TEMPS) for state in range(STATES)]
+    temps = agreement_temps()
+    pairs = [table(folder / f"agree_{state}.txt", 2, temps) for state in range(STATES)]
     vbe = sum(pair[0] for pair in pairs) / STATES
     dvbe = sum(pair[1] for pair in pairs) / STATES - vbe
-    return {temp: (vbe[index], dvbe[index]) for index, temp in enumerate(AGREEMENT_TEMPS)}
+    rows = {temp: temps.index(temp) for temp in AGREEMENT_TEMPS}
+    return {temp: (vbe[row], dvbe[row]) for temp, row in rows.items()}
+
+
+def agreement_temps():
+    low, high = AGREEMENT_TEMPS
+    count = int(round((high - low) / AGREEMENT_STEP)) + 1
+    return [high - index * AGREEMENT_STEP for index in range(count)]
 
 
 # MODEL IN ICARUS
@@ -260,7 +271,6 @@ def write_csv(path, header, rows):
 # MAIN
 def bench(folder):
     corner = simulate.corner()
-    nominal = not corner.get("seed")
     header = "* model\n" + "\n".join(simulate.header_lines(folder)) + "\n"
     vdd = corner["vdd"]
 
@@ -296,12 +306,12 @@ def bench(folder):
     if refusal:
         print(f"model: the trim script refused the reading ({refusal}); inaccuracy at code {code}", file=sys.stderr)
 
-    if nominal:
-        transistors = readings(simulate_agreement(folder, header, code, vdd))
-        differences = {temp: read[int(temp)] - transistors[temp] for temp in AGREEMENT_TEMPS}
-        for temp, difference in differences.items():
-            figures[f"agreement_{temp:+.0f}_c".replace("+", "p").replace("-", "m")] = f"{difference:.4f}"
-        figures["agreement_c"] = f"{abs(worst(differences)[1]):.4f}"
+    # agreement with the same sample's transistors, at temperatures that the fit left out
+    transistors = readings(simulate_agreement(folder, header, code, vdd))
+    differences = {temp: read[int(temp)] - transistors[temp] for temp in AGREEMENT_TEMPS}
+    for temp, difference in differences.items():
+        figures[f"agreement_{temp:+.0f}_c".replace("+", "p").replace("-", "m")] = f"{difference:.4f}"
+    figures["agreement_c"] = f"{abs(worst(differences)[1]):.4f}"
 
     write_csv(folder / "model_summary.csv", ["status", "corner", "seed", *figures],
               [["ok", corner.get("corner") or "", corner.get("seed") or "", *figures.values()]])

@@ -51,6 +51,18 @@ Trim DAC, level shifter and vddd detector
   channel charge of its long pull-up chain. A blocking diode and a 24 fF kick cap from vdda hold it.
 - The detector's trip point was 0.53 V at fast_hot with a weak-inversion sense device. At l=9u the
   device sits in moderate inversion, and the trip spans 0.64 to 0.86 V over the corners.
+- The DAC's sinks were multi-finger devices of 0.3u x 30u fingers (365 for the reference). A
+  multi-finger PCell extracts one device a finger, about 1,150 for the DAC, and the narrow-width
+  effect of this kit is large: eight 0.3u fingers at l=30u carry only 34 to 63 % of the current of
+  one 2.4u device, while eight 2.4u x 30u devices in series carry 1/8 of one within +1.2 to +1.9 %
+  (operating points, run by hand). Every sink is now built from groups of one 2.4u x 30u device,
+  eight units' area each, and fractions of a group are series stacks: the reference is 45 groups
+  with stacks of 2 and 8, the fixed part 23 groups with stacks of 2 and 4, each segment 4 groups,
+  the bits 2, 1 and stacks of 2, 4 and 8, the cascode-bias source 5 groups. k = 0.52 + code/365
+  is kept. The schematic holds the same 166 groups and 20 dummies as the layout, 240 devices in all.
+  The dac_trim bench at tt without mismatch gave step_c 0.0551 C and a range of 38.458 mV, against
+  0.0542 C and 38.452 mV before (`signoff sim signoff/wastro_dac.toml dac_trim --corner tt
+  --schematic --samples 0`).
 
 Array and chopper
 -----------------
@@ -110,6 +122,67 @@ signoff/wastro_array.toml and signoff/wastro_loop.toml (extracted, capacitance o
 - Loop, extraction. The rppd body extracts as a floating net with 27 fF to vss, which signoff ties
   off. The rppd model carries the body capacitance already. The junction capacitance of the tail
   well (about 27 x 41 um) and of the bpcu well is not extracted. Both are common-mode or bias nodes.
+
+- DAC, floorplan. The 168 groups stand in 6 columns of 28, with a ptap strip between columns so
+  that no point is more than 16.5 um from a tie. Each segment's four groups sit at mirrored places
+  about the centre, the stacks and binary bits in the middle columns, and every other reference,
+  fixed and cascode-bias group has its partner mirrored through the centre. Dummy rows above and
+  below, three upright dummies down each side and an outer ptap ring close the array. A channel
+  of one Metal2 track per sink net lies above it, with the switch row on the right (the 40 trim
+  lines run straight up to the top edge) and the reference copy, cascodes and kick devices on the
+  left. The cell is 217.7 x 158.0 um (34,385 um2) and extracts as 240 devices and 762 coupling
+  capacitors (`signoff extract signoff/wastro_dac.toml wastro_trim_dac`).
+- DAC, DRC. A lone 0.31 um Metal2 pad in each via stack from a gate strip to its column's vbn
+  riser was 0.096 um2, under the 0.144 um2 minimum (M2.d, 160 errors), and is now 0.4 um. The
+  ntap strips of MKICKSENSE and MBUC sat 0.8 um apart in one row, closer than the nBuLay spacing
+  (NBL.b) and with a tap stub 0.04 um from a drain stub (M1.b). The row now leaves 2 um between
+  two tapped devices.
+- DAC, extraction and timing. With capacitance-only extraction the dac_trim figures of the
+  extracted DAC equal those of its schematic to every printed digit (tt, no mismatch). Before the
+  chopper, level shifter and detector were drawn, one model run and one slow_cold start-up run
+  were timed with the drawn DAC in the whole circuit (`signoff sim signoff/wastro.toml model
+  --corner tt --samples 0 -j 1` and `... startup --corner slow_cold --samples 0 -j 4`). The model
+  run took 59 s against 27 to 33 s with the finger schematic, and a mismatch sample about 64 s.
+  The four start-up runs took 16.8 minutes together, the longest (100 us ramp, -40 C) 5.6 minutes
+  against 5.3 before, because the DAC's groups are quiet in a transient. The model bench is the
+  one that grows, by about half an hour of run time for its 63 runs.
+
+- Chopper. The four switches stand in two rows, the vbe pair (MX1, MY1) above the vbe5 pair (MX5,
+  MY5), each row a mirror image about the vertical centre line, so that the X pair mirrors the Y
+  pair. vbe and vbe5 leave on Metal3 drops of equal length that each cross the other's drain strap
+  once, for 1.22 and 1.20 fF of wiring to everything else and 0.42 fF between them. sx and sxb run
+  up the outer sides, away from the outputs. The cell is 13.1 x 9.5 um. vdda connects to nothing
+  in the chopper and has its own labelled pad, which LVS accepts as a port.
+- Chopper, LVS and DRC. The first script labelled sxb on sx's line, and LVS reported the two ports
+  shorted; each gate net is now labelled on its own line. Metal2 via pads of 0.31 um at the gates
+  and taps were under the 0.144 um2 minimum (M2.d, 8 errors) and the ThickGateOx box came 0.2 um
+  from the bottom ptap strip's Activ (TGO.b, 0.27 um needed). The pads were enlarged and the box
+  moved.
+- Chopper, extraction. chopper_op gives the same dVBE error on the extracted chopper as on its
+  schematic to four digits, -0.35 to +0.21 % over the nine runs (`signoff run
+  signoff/wastro_chopper.toml`), because the bench solves operating points.
+
+- Level shifter. One row cell of 10.34 x 19.34 um (200 um2) with the vdda ntap rail at the bottom,
+  the hv PMOS row, eight Metal2 tracks (hold runs across the whole cell on one of them), the hv NMOS
+  row, the vss ptap rail, the lv inverter in its own vddd well outside the thick oxide, and the
+  vddd ntap rail on top. Rails run the full width, so that 27 cells abut in a row; a row of three
+  abutted cells and a mirrored fourth passed the kit's DRC decks. The first track order shorted
+  nodeb and hold on Metal1, where wires from the two rows landed at the same x. The device
+  orientations and the track order were changed, and the script now stops when the metal of two
+  nets touches. The PCells' own pSD left 0.04 um gaps between PMOS devices 0.4 um apart (pSD.b),
+  which are filled.
+- vddd detector. Its pull-up chain of four l=100u devices is now sixteen w=0.3u l=25u devices in
+  series, in the schematic and the layout alike, one device a row, rows paired on shared ntap
+  strips so that every part lies within about 1 um of a well tie. The first drawing stacked the
+  small devices above the chain on 1 um pitches and took 2,023 um2; beside the chain on 0.6 um
+  pitches it takes 1,605 um2 (53.32 x 30.10 um). With 27 shifters the control blocks take about
+  7,000 um2 against the 6,000 of the area budget. On the schematic the fold moves the trip point
+  by less than 1 mV at ss (1.0234 V unfolded, 1.0225 V folded, a deck run by hand with one shifter
+  and 200 fF on hold), and the drawn detector trips about 15 mV higher, because the extracted
+  sense net carries 17.8 fF of wiring.
+- Level shifter and detector, start-up. control_startup on the extracted cells at slow_cold: 4.66
+  and 5.81 us for 1 us ramps at -40 and 125 C, 0 for 100 us ramps (`signoff sim
+  signoff/wastro_control.toml control_startup --corner slow_cold`).
 
 Whole circuit
 -------------
@@ -215,6 +288,57 @@ Whole circuit
   +0.017 C. The sensor bench trims the same way, with two transient readings at 27 C, and the
   project's row trim_residual holds the trim27 figure to 0.045 C at every corner.
 
+Noise and supply rejection
+--------------------------
+
+- The first noise runs summed ngspice's integrated noise of each device, and the devices added up
+  to 1.9 V against a circuit total of 44 uV. ngspice gives every OSDI device (the PSP MOS and the
+  r3_cmc resistors) a wrong device total, 0.84 V for one unit source, while the device's own noise
+  sources (flicker, channel, gate, junction and resistor terms) are right and add up to the
+  circuit's total within 1e-9. benches/noise.py keeps only the sources and stops when their sum
+  misses the total by more than 0.1 %.
+- KLU gives wrong .noise results, so the noise bench selects Sparse 1.3. The poly resistors make
+  noise there: the body thermal noise of the rsil and rppd strips is 14.8 uV of the 44.8 uV on vbe
+  at tt, 27 C (`signoff sim signoff/wastro.toml noise --corner tt`, DAC drawn, chopper schematic).
+- The reading's noise is found from a bench source that weights vbe and dVBE by the reading's own
+  slopes (about -280 and +4,160 C/V at 27 C), so that the correlation of the two outputs is kept.
+  Each state's white noise is integrated to 1 GHz, because the ADC's sample takes the whole band,
+  and is independent from state to state. The flicker of the array and the chopper is left out,
+  because the rotation cancels it as it cancels unit and side mismatch. The flicker of the loop,
+  the op-amp and the DAC reference moves every unit together and is counted whole. Its level is
+  taken from a separate run below 100 Hz and extended as 1/f.
+- A first count of trim rotations that kept the whole 1 Hz to 1 GHz flicker found no count that
+  held 0.005 C, because that flicker alone was 3.5 mC rms. An average over N rotations removes the
+  flicker above half its rate, so the count now keeps the flicker from 1 Hz to 1/(2 N 12 us) only.
+- The supply-rejection bench first drove the control lines from fixed sources, as dem_op did. A
+  level shifter's output follows vdda, so benches/control_lines.spice now makes every line a copy
+  of vdda or of 0 V through its 1 kOhm. A high line now sits at vdda, a few uV below the source,
+  in every bench that includes the file.
+- The row psrr_dvbe was first written with 40 dB. slow_cold gave 39.5 dB at 10 MHz (tt 40.5 dB,
+  fast_hot 41.9 dB), where the rejection of dVBE is lowest, with 110 dB at 1 kHz. The datasheet
+  claims 35 dB.
+
+Sign-off run with the drawn DAC and chopper
+-------------------------------------------
+
+- The first whole `signoff run signoff/wastro.toml` with the DAC and the chopper drawn (-j 5,
+  beside the control configuration on 3 cores) failed one model run: at fast_hot, mismatch sample
+  1, the agreement deck found no operating point at -25 C in DEM state 4 (gmin stepping, source
+  stepping and the transient operating point all failed), after states 0 to 3 had passed. Each
+  agreement sweep jumped from -25 to 100 C in one step. It now starts at 100 C and steps down by
+  12.5 K, which ran through that sample (`signoff sim signoff/wastro.toml model --corner fast_hot
+  --samples 2`, agreement 0.035 C) and adds about 3 s a run.
+- That run took 50 minutes for 237 run-minutes: model 71.6, start-up 61.2, sensor 61.0, trim27
+  15.8, noise 8.8 and dem_op 8.6, and wastro_control took 69.6 run-minutes more. Run one after
+  another on 8 cores, the configurations would exceed the 45 minutes of CI, so `make signoff`
+  runs them side by side.
+- A start-up step limit of 50 ns for the 100 us ramps (ramp/200, at most 50 ns, against 10 ns)
+  was tried to shorten the start-up benches, with backward Euler. tt and fast_hot at -40 C
+  stopped at 61 and 50 us with a 6e-20 s timestep (L4), so the limit stays at 10 ns.
+- No wire load of spice/wastro.spice lies inside a leaf drawn here. Every estimate there is a run
+  between blocks (vbu, vbuc, vbe, vbe5, the unit, side, trim and hold lines), and stays until the
+  macro is assembled.
+
 Crossing runs
 -------------
 
@@ -225,7 +349,9 @@ log and wall time there. benches/crossings/crossings.toml holds the three locked
 crossing corners: slow_fast_passives (ss, 3.0 V, -40 C, vddd 1.08 V, res, cap and hbt bcs),
 fast_slow_passives (ff, 3.6 V, 125 C, vddd 1.32 V, wcs), fast_hot_low (ff, 3.0 V, 125 C, vddd
 1.08 V, bcs), shifter_slow (ss, 3.6 V, -40 C, vddd 1.08 V, wcs) and shifter_fast (ff, 3.0 V, 125 C,
-vddd 1.32 V, bcs). Every run is schematic, nominal and without mismatch. Most runs used the
+vddd 1.32 V, bcs). Every run is schematic, nominal and without mismatch, except the N4 run, which
+came after the level shifter and the detector were drawn and runs their extracted layouts with 30
+mismatch samples. Most runs used the
 circuit before the DAC's unit copy was split in halves and the rppd went to 5.22 um. The trim runs
 of the first case and the 50 us dips had the split DAC, and the R4 runs the final schematics.
 
@@ -276,6 +402,13 @@ of the first case and the 50 us dips had the split DAC, and the R4 runs the fina
        and 2.29 ns (fast); detector trip 1.024 V and 0.707 V on a 20 us vddd ramp
      - pass
      - 2 s
+   * - N4, the drawn detector's trip with 30 mismatch samples at shifter_slow
+     - crossings-trip
+     - drawn level shifter and vddd detector (extracted), the rest schematic: trip at 1.0313 to
+       1.0474 V on the 20 us vddd ramp (sigma 4.3 mV), 32.6 mV below 1.08 V at the nearest sample;
+       shifter misses 0 in every sample
+     - pass
+     - 25 s
    * - R10, 1 Ohm shared vss return with a 0 to 5 mA step, three locked corners
      - crossings-ground
      - six-state operating points at 0 and 5 mA: vss moves 5.00 mV, the reading moves +0.00003,
@@ -302,7 +435,9 @@ of the first case and the 50 us dips had the split DAC, and the R4 runs the fina
   design review expected 26 us from the 1 uA reference alone. The dip runs return to the corner's
   own supply (3.0 V at slow_cold, 3.6 V at fast_hot).
 - The vddd detector releases hold at vddd = 1.024 V on a 20 us ramp at ss, -40 C, vdda 3.6 V, which
-  is 56 mV below the lowest vddd of 1.08 V.
+  is 56 mV below the lowest vddd of 1.08 V (schematic, no mismatch). Drawn, and with 30 mismatch
+  samples, it releases at 1.0474 V at the latest, 32.6 mV below 1.08 V. That is outside the 20 mV
+  that would have moved the trip point, so the trip point stays.
 - In the power-sequencing runs at tt, -40 C, dVBE comes inside 1 % about 5 us after the supplies
   are up, leaves it again near 10 us (31.8 to 34.1 mV) and settles 9.25 us after the release. That
   is inside the 20 us of the row. The cause was not looked into. The start-up cell's kick node,

@@ -154,6 +154,36 @@ def plot_startup(curves, out):
            "vdda ramps to 3.0 V); whole circuit, array and bias loop extracted", out / "startup.png")
 
 
+# NOISE
+def plot_noise(curves, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        folder = curves / "noise/spec/noise" / f"{corner}_temp_27"
+        for output, style, label in (("vbe", "-", "vbe"), ("dvbe", "--", "ΔVBE")):
+            frequency, density = read_columns(folder / f"spectrum_{output}_0.dat", 1)
+            axes.loglog(frequency, [1e9 * value for value in density], style, color=COLOURS[corner],
+                        linewidth=0.9, label=f"{label}, {corner}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise (nV/√Hz)")
+    axes.legend(fontsize=6, ncol=2)
+    finish(figure, axes, "scripts/datasheet_plots.py from make curves (signoff sim, noise bench, every corner at 27 °C, "
+           "DEM state 0, 2 pF on each output); array and bias loop extracted", out / "noise.png")
+
+
+# SUPPLY REJECTION
+def plot_psrr(curves, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        frequency, vbe, dvbe = read_columns(curves / "psrr/spec/psrr" / f"{corner}_temp_27/psrr.dat", 2)
+        axes.semilogx(frequency, vbe, "-", color=COLOURS[corner], linewidth=0.9, label=f"vbe, {corner}")
+        axes.semilogx(frequency, dvbe, "--", color=COLOURS[corner], linewidth=0.9, label=f"ΔVBE, {corner}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("rejection of vdda (dB)")
+    axes.legend(fontsize=6, ncol=2)
+    finish(figure, axes, "scripts/datasheet_plots.py from make curves (signoff sim, psrr bench, every corner at 27 °C, "
+           "DEM state 0); array and bias loop extracted", out / "psrr.png")
+
+
 # INACCURACY AFTER TRIM
 def plot_inaccuracy(records, out):
     figure, axes = plt.subplots(figsize=SIZE)
@@ -208,6 +238,8 @@ def main(argv=None):
         plot_dvbe_error(values, arguments.run, out)
         plot_loop(Path(arguments.curves), out)
         plot_startup(Path(arguments.curves), out)
+        plot_noise(Path(arguments.curves), out)
+        plot_psrr(Path(arguments.curves), out)
         plot_inaccuracy(Path(arguments.records), out)
         plot_transfer(Path(arguments.records), out)
     except (PlotError, OSError, ValueError) as error:

@@ -8,35 +8,107 @@ C {iopin.sym} -400 -1400 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -400 -1380 0 0 {name=p2 lab=vddd}
 C {iopin.sym} -400 -1360 0 0 {name=p3 lab=vss}
 C {opin.sym} -400 -1340 0 0 {name=p4 lab=hold}
-T {WEAK PULL-UP} 0 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MPULL0 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -570 0 1 {name=l5 lab=pu1}
-C {lab_pin.sym} -20 -600 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} 20 -630 0 1 {name=l7 lab=vdda}
-C {lab_pin.sym} 20 -600 0 1 {name=l8 lab=vdda}
-T {four in series, W/L 1/1300: about 75 nA at tt} 40 -645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MPULL1 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -450 0 1 {name=l9 lab=pu2}
-C {lab_pin.sym} -20 -480 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} 20 -510 0 1 {name=l11 lab=pu1}
-C {lab_pin.sym} 20 -480 0 1 {name=l12 lab=vdda}
-T {part of the 1/1300 chain} 40 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -360 0 0 {name=MPULL2 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l13 lab=pu3}
-C {lab_pin.sym} -20 -360 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} 20 -390 0 1 {name=l15 lab=pu2}
-C {lab_pin.sym} 20 -360 0 1 {name=l16 lab=vdda}
-T {part of the 1/1300 chain} 40 -405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -240 0 0 {name=MPULL3 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -210 0 1 {name=l17 lab=pu4}
-C {lab_pin.sym} -20 -240 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 20 -270 0 1 {name=l19 lab=pu3}
-C {lab_pin.sym} 20 -240 0 1 {name=l20 lab=vdda}
-T {part of the 1/1300 chain} 40 -285 0 0 0.2 0.2 {}
+T {WEAK PULL-UP} -700 -1100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -1000 0 0 {name=MPULL0 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -680 -970 0 1 {name=l100 lab=pu1}
+C {lab_pin.sym} -720 -1000 0 0 {name=l101 lab=vss}
+C {lab_pin.sym} -680 -1030 0 1 {name=l102 lab=vdda}
+C {lab_pin.sym} -680 -1000 0 1 {name=l103 lab=vdda}
+T {sixteen in series, W/L 1/1300: about 75 nA at tt} -660 -1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -880 0 0 {name=MPULL1 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -680 -850 0 1 {name=l104 lab=pu2}
+C {lab_pin.sym} -720 -880 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} -680 -910 0 1 {name=l106 lab=pu1}
+C {lab_pin.sym} -680 -880 0 1 {name=l107 lab=vdda}
+T {l=25u: the chain folds into rows with a well tie beside each} -660 -925 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -760 0 0 {name=MPULL2 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -680 -730 0 1 {name=l108 lab=pu3}
+C {lab_pin.sym} -720 -760 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} -680 -790 0 1 {name=l110 lab=pu2}
+C {lab_pin.sym} -680 -760 0 1 {name=l111 lab=vdda}
+T {l=25u: the chain folds into rows with a well tie beside each} -660 -805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -640 0 0 {name=MPULL3 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -680 -610 0 1 {name=l112 lab=pu4}
+C {lab_pin.sym} -720 -640 0 0 {name=l113 lab=vss}
+C {lab_pin.sym} -680 -670 0 1 {name=l114 lab=pu3}
+C {lab_pin.sym} -680 -640 0 1 {name=l115 lab=vdda}
+T {l=25u: the chain folds into rows with a well tie beside each} -660 -685 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -520 0 0 {name=MPULL4 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -680 -490 0 1 {name=l116 lab=pu5}
+C {lab_pin.sym} -720 -520 0 0 {name=l117 lab=vss}
+C {lab_pin.sym} -680 -550 0 1 {name=l118 lab=pu4}
+C {lab_pin.sym} -680 -520 0 1 {name=l119 lab=vdda}
+T {l=25u: the chain folds into rows with a well tie beside each} -660 -565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -400 0 0 {name=MPULL5 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -680 -370 0 1 {name=l120 lab=pu6}
+C {lab_pin.sym} -720 -400 0 0 {name=l121 lab=vss}
+C {lab_pin.sym} -680 -430 0 1 {name=l122 lab=pu5}
+C {lab_pin.sym} -680 -400 0 1 {name=l123 lab=vdda}
+T {l=25u: the chain folds into rows with a well tie beside each} -660 -445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -280 0 0 {name=MPULL6 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -680 -250 0 1 {name=l124 lab=pu7}
+C {lab_pin.sym} -720 -280 0 0 {name=l125 lab=vss}
+C {lab_pin.sym} -680 -310 0 1 {name=l126 lab=pu6}
+C {lab_pin.sym} -680 -280 0 1 {name=l127 lab=vdda}
+T {l=25u: the chain folds into rows with a well tie beside each} -660 -325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -160 0 0 {name=MPULL7 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -680 -130 0 1 {name=l128 lab=pu8}
+C {lab_pin.sym} -720 -160 0 0 {name=l129 lab=vss}
+C {lab_pin.sym} -680 -190 0 1 {name=l130 lab=pu7}
+C {lab_pin.sym} -680 -160 0 1 {name=l131 lab=vdda}
+T {l=25u: the chain folds into rows with a well tie beside each} -660 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -350 -1000 0 0 {name=MPULL8 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -330 -970 0 1 {name=l132 lab=pu9}
+C {lab_pin.sym} -370 -1000 0 0 {name=l133 lab=vss}
+C {lab_pin.sym} -330 -1030 0 1 {name=l134 lab=pu8}
+C {lab_pin.sym} -330 -1000 0 1 {name=l135 lab=vdda}
+T {l=25u: the chain folds into rows with a well tie beside each} -310 -1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -350 -880 0 0 {name=MPULL9 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -330 -850 0 1 {name=l136 lab=pu10}
+C {lab_pin.sym} -370 -880 0 0 {name=l137 lab=vss}
+C {lab_pin.sym} -330 -910 0 1 {name=l138 lab=pu9}
+C {lab_pin.sym} -330 -880 0 1 {name=l139 lab=vdda}
+T {l=25u: the chain folds into rows with a well tie beside each} -310 -925 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -350 -760 0 0 {name=MPULL10 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -330 -730 0 1 {name=l140 lab=pu11}
+C {lab_pin.sym} -370 -760 0 0 {name=l141 lab=vss}
+C {lab_pin.sym} -330 -790 0 1 {name=l142 lab=pu10}
+C {lab_pin.sym} -330 -760 0 1 {name=l143 lab=vdda}
+T {l=25u: the chain folds into rows with a well tie beside each} -310 -805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -350 -640 0 0 {name=MPULL11 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -330 -610 0 1 {name=l144 lab=pu12}
+C {lab_pin.sym} -370 -640 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} -330 -670 0 1 {name=l146 lab=pu11}
+C {lab_pin.sym} -330 -640 0 1 {name=l147 lab=vdda}
+T {l=25u: the chain folds into rows with a well tie beside each} -310 -685 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -350 -520 0 0 {name=MPULL12 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -330 -490 0 1 {name=l148 lab=pu13}
+C {lab_pin.sym} -370 -520 0 0 {name=l149 lab=vss}
+C {lab_pin.sym} -330 -550 0 1 {name=l150 lab=pu12}
+C {lab_pin.sym} -330 -520 0 1 {name=l151 lab=vdda}
+T {l=25u: the chain folds into rows with a well tie beside each} -310 -565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -350 -400 0 0 {name=MPULL13 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -330 -370 0 1 {name=l152 lab=pu14}
+C {lab_pin.sym} -370 -400 0 0 {name=l153 lab=vss}
+C {lab_pin.sym} -330 -430 0 1 {name=l154 lab=pu13}
+C {lab_pin.sym} -330 -400 0 1 {name=l155 lab=vdda}
+T {l=25u: the chain folds into rows with a well tie beside each} -310 -445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -350 -280 0 0 {name=MPULL14 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -330 -250 0 1 {name=l156 lab=pu15}
+C {lab_pin.sym} -370 -280 0 0 {name=l157 lab=vss}
+C {lab_pin.sym} -330 -310 0 1 {name=l158 lab=pu14}
+C {lab_pin.sym} -330 -280 0 1 {name=l159 lab=vdda}
+T {l=25u: the chain folds into rows with a well tie beside each} -310 -325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -350 -160 0 0 {name=MPULL15 l=25u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -330 -130 0 1 {name=l160 lab=pu16}
+C {lab_pin.sym} -370 -160 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} -330 -190 0 1 {name=l162 lab=pu15}
+C {lab_pin.sym} -330 -160 0 1 {name=l163 lab=vdda}
+T {l=25u: the chain folds into rows with a well tie beside each} -310 -205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -80 0 0 {name=MBLOCK l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -50 0 1 {name=l21 lab=sense}
 C {lab_pin.sym} -20 -80 0 0 {name=l22 lab=sense}
-C {lab_pin.sym} 20 -110 0 1 {name=l23 lab=pu4}
+C {lab_pin.sym} 20 -110 0 1 {name=l23 lab=pu16}
 C {lab_pin.sym} 20 -80 0 1 {name=l24 lab=vdda}
 T {blocks discharge of sense into the chain at power-up} 40 -125 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 150 -600 0 0 {name=CKICK model=cap_cmim w=4u l=4u m=1 spiceprefix=X}

@@ -71,10 +71,15 @@ python3 -m wastro.trim --vbe $VBE1 --dvbe $DVBE1                       # first r
 python3 -m wastro.trim --vbe $VBE2 --dvbe $DVBE2 --code-read $CODE1    # second reading, at CODE1
 ```
 
-Each reading is the six-state mean of vbe - vss_sense and of vbe5 - vbe, in volts. A single
-reading predicts the new code from a model of the DAC that misses its curvature and mismatch far
-from 175, and left the reading up to 0.14 C off at 27 C (trim27 bench, 10 mismatch samples at
-each corner).
+Each reading is the six-state mean of vbe - vss_sense and of vbe5 - vbe, in volts, averaged over
+16,384 rotations (197 ms with 2 us states). One rotation carries about 0.1 C rms of noise, mostly
+the sampling noise of the ADC's 2 pF capacitors, which falls with the count, while the flicker of
+the loop, op-amp and DAC reference does not. The noise bench finds that 11,039 to 12,360 rotations
+hold 3 sigma of the trim reading's noise under 0.005 C at 27 C, and its row trim_rotations holds
+that figure under the 16,384 used here. That noise adds to the trim_residual figure, which is
+taken from noise-free operating points. A single reading predicts the new code from a model of the
+DAC that misses its curvature and mismatch far from 175, and left the reading up to 0.14 C off at
+27 C (trim27 bench, 10 mismatch samples at each corner).
 
 ## Model and logic
 
@@ -83,8 +88,8 @@ k(code) I_ptat(T) with its own mismatch, each side gives NF(T) (kT/q) ln(I/IS(T)
 and its rsil and rppd drops, and the chopper routes the taps to vbe and vbe5. The model bench
 (benches/model.py) fits its parameters to operating points of the analog core at the run's corner
 and sample, runs it in Icarus from -40 to 125 C around the RTL sequencer, trims it at 27 C with the
-product trim script, and compares it with the transistors at -25 and 100 C, which the fit leaves
-out.
+product trim script, and compares it with the same part's transistors (its mismatch sample
+included) at -25 and 100 C, which the fit leaves out.
 
 The DEM sequencer has a self-checking testbench around the model (dem_logic), a reset test of the
 synthesised netlist on the kit's cell models in Icarus (dem_reset), and goes through the kit's
@@ -159,27 +164,31 @@ signed off. SIGNOFF OPEN means that every miss stands in signoff/pending with it
 needs ngspice, xschem, Yosys (with read_slang), Icarus Verilog 13 (the one that PATH gives; the
 older build in /usr/bin does not compile the model), OpenROAD with the OpenROAD-flow-scripts in
 $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT, as the machine provides them, and pytest, numpy
-and matplotlib, which the CI script installs.
+and matplotlib in a virtual environment, because the system python3 may be externally managed and
+refuse pip.
 
 On a fresh machine, set up and test with:
 
 ```
-python3 -m pip install pytest numpy matplotlib && make    # then netlists, logic, model constants, layouts
+python3 -m venv build/venv && build/venv/bin/pip install pytest numpy matplotlib
+export PATH=$PWD/build/venv/bin:$PATH    # make, the benches and signoff's bench commands use it
+make                                     # netlists, logic, model constants, layouts
 make test                                # unit tests, then signoff run on every configuration
 ```
 
-`bash .ci/run` does both in a clean clone, installs make and rsync from Debian where they are
-missing, prints signoff/pending and the wall time of each bench.
+`bash .ci/run` does all of this in a clean clone, installs make, rsync and python3-venv from
+Debian where they are missing, prints signoff/pending and the wall time of each bench.
 
 Other targets: `make` builds the xschem netlists, the synthesised logic, the model's reading
-constants and the two layouts, `make layout` draws the layouts alone into build/gds/, `make sensor`
+constants and the layouts of the eight analog leaves, `make layout` draws the layouts alone into
+build/gds/, `make sensor`
 runs the whole macro at the typical corner and prints VBE, dVBE per state, the six-state mean, mu
 and the temperature, `make constants` fits the reading constants again, and `make crossings` runs
 the crossing cases outside CI into build/crossings/. `make flow` runs the OpenROAD flow of the logic
 into build/flow/ and `make flow-plot` draws its picture. `make model-records` and
 `make model-samples-tt` (and `-slow_cold`, `-fast_hot`, 200 mismatch samples each) write the model's
-long records into doc/records/, failures included. `make curves` runs the loop and start-up
-benches for the datasheet's plots, and `python3 scripts/datasheet_plots.py` draws them from those
+long records into doc/records/, failures included. `make curves` runs the loop, start-up,
+noise and supply-rejection benches for the datasheet's plots, and `python3 scripts/datasheet_plots.py` draws them from those
 runs, the records and signoff's spec/values.csv. The layout scripts need the klayout module of the
 Python in $PYTHON_EXE (default /opt/eda/bin/python3).
 
@@ -192,7 +201,7 @@ Python in $PYTHON_EXE (default /opt/eda/bin/python3).
 | rtl/ | DEM sequencer, trim decoder and the real-number model |
 | flow/ | OpenROAD flow settings and constraints of the logic |
 | benches/ | ngspice testbenches and the command benches' Python (sensor, start-up settling, model, logic, flow), and benches/crossings/ for the crossing runs |
-| layout/ | KLayout scripts of the drawn array and bias loop |
+| layout/ | KLayout scripts of the drawn leaves: array, bias loop, trim DAC, chopper, level shifter and vddd detector |
 | wastro/ | the product package: reading, constants and the trim script |
 | scripts/ | synthesis, the logic netlist writer, the constants fit, the datasheet plots |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
