@@ -155,15 +155,15 @@ and left the reading up to 0.14 °C off at 27 °C, so production takes the secon
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit f6f5c07 (``signoff run`` on every configuration
+The figures below come from the CI run of commit 6111b5e (``signoff run`` on every configuration
 in signoff/, signoff's spec/values.csv), unless a row names another run. The source column says
-what was simulated: X for transistors with the array and the bias loop extracted from their layouts
-(capacitance only) and the DAC, chopper, level shifters, vddd detector and logic as schematics,
-S for schematics only, and M for the real-number model fitted to transistor operating points of the
-same corner and sample, and flow for OpenROAD's own timing of the routed logic at its slow and fast
-Liberty corners. Min and max are taken over the three corners and the listed temperatures, typ at
-tt. The static single-state sigma comes from the dvbe_static_mv that the dem_op bench prints for
-the same 30 samples.
+what was simulated: X for transistors with every analog leaf extracted from its layout
+(capacitance only) and the logic as its synthesised netlist, S for schematics only (crossing runs
+made before the leaves were drawn), M for the real-number model fitted to
+transistor operating points of the same corner and sample, and flow for OpenROAD's own timing of
+the routed logic at its slow and fast Liberty corners. Min and max are taken over the three corners
+and the listed temperatures, typ at tt. The static single-state sigma comes from the
+dvbe_static_mv that the dem_op bench prints for the same 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -179,84 +179,84 @@ the same 30 samples.
    * - dVBE error against (kT/q) ln 5, DEM mean, untrimmed
      - code 175, -40, 27 and 125 °C
      - -0.35
-     - -0.075
+     - -0.072
      - +0.21
      - %
      - X
    * - dVBE sigma over mean, DEM mean
      - tt, 27 °C, 30 mismatch samples
-     -
-     - 0.106
-     -
+     - 
+     - 0.112
+     - 
      - %
      - X
    * - dVBE sigma over mean, one static state
      - tt, 27 °C, 30 mismatch samples
-     -
-     - 3.2
-     -
+     - 
+     - 3.4
+     - 
      - %
      - X
    * - inaccuracy after trim, worst over -40 to 125 °C
      - 20 mismatch samples at each corner
-     -
-     - 0.28
-     - 0.44
+     - 
+     - 0.32
+     - 0.48
      - °C
      - M
    * - inaccuracy after trim, worst over -40 to 125 °C
-     - 200 mismatch samples at each corner, ``make model-samples-CORNER``
-     -
+     - 200 mismatch samples at each corner, ``make model-samples-CORNER``, before the DAC and chopper were drawn
+     - 
      - 0.32
      - 0.52
      - °C
      - M
    * - inaccuracy after trim, worst over -40 to 125 °C
-     - no mismatch
-     -
-     - 0.066
-     - 0.21
+     - no mismatch; fast_hot from ``signoff sim signoff/wastro.toml model --corner fast_hot``
+     - 
+     - 0.094
+     - 0.24
      - °C
      - M
    * - temperature error after trim, whole circuit
      - -40 and 125 °C, no mismatch
-     - -0.20
-     - -0.069, +0.060
-     - +0.21
+     - -0.22
+     - -0.081, +0.025
+     - +0.17
      - °C
-     - X
+     - X, logic S
    * - model against transistors, trimmed reading
-     - -25 and 100 °C, no mismatch
-     -
-     - 0.008
-     - 0.010
+     - -25 and 100 °C, 20 samples at each corner
+     - 
+     - 0.020
+     - 0.056
      - °C
      - M, X
    * - trim range margin
      - codes to spare at the nearer end, 20 samples at each corner
-     - 89
-     - 134
-     -
+     - 90
+     - 137
+     - 
      - codes
      - M
    * - trim code picked at 27 °C
-     - 200 mismatch samples at each corner, ``make model-samples-CORNER``
+     - 200 mismatch samples at each corner, ``make model-samples-CORNER``, before the DAC and chopper were drawn
      - 89
      - 134 to 233
      - 284
-     -
+     - 
      - M
    * - largest trim step at 27 °C
      - over all 512 codes, 10 samples
-     - 0.056
-     - 0.068
-     - 0.069
+     - 0.053
+     - 0.065
+     - 0.066
      - °C
      - X
    * - reading at 27 °C after the two-reading trim
-     - 10 samples at each corner
-     - -0.044
-     - -0.005 to +0.017
+     - 10 samples at each corner, noise-free
+     - -0.017
+     - -0.014 to +0.016
      - +0.017
      - °C
      - X
@@ -270,64 +270,153 @@ the same 30 samples.
    * - op-amp loop crossover
      - -40, 27 and 125 °C
      - 0.54
-     - 0.59
+     - 0.63
      - 0.70
      - MHz
      - X
    * - start-up, dVBE within 1 % after vdda reaches 3.0 V
      - -40 and 125 °C, 1 us and 100 us ramps
      - 0
-     - 5.51
-     - 6.12
+     - 5.81
+     - 6.43
      - us
-     - X
+     - X, logic S
    * - vdda supply current
      - code 256, sequencer stepping one state per 2 us
-     -
-     - 16.5
-     -
+     - 
+     - 16.6
+     - 
      - uA
-     - X
+     - X, logic S
    * - vddd supply current
      - clk at 0.5 MHz, one state per 2 us
-     -
-     - 0.306
-     -
+     - 
+     - 0.30
+     - 
      - uA
-     - X
+     - X, logic S
    * - vddd supply current
      - clk at 50 MHz, one state per 2 us
-     -
+     - 
      - 7.76
-     -
+     - 
      - uA
      - S, R1 crossing run
+   * - vbe noise, rms, 1 Hz to 10 MHz
+     - 2 pF, noisiest DEM state, -40, 27 and 125 °C
+     - 37.7
+     - 44.4
+     - 52.9
+     - uV
+     - X
+   * - dVBE noise, rms, 1 Hz to 10 MHz
+     - 2 pF, noisiest DEM state, -40, 27 and 125 °C
+     - 39.5
+     - 45.9
+     - 54.3
+     - uV
+     - X
+   * - temperature noise of one six-state reading, rms
+     - -40, 27 and 125 °C
+     - 92
+     - 108
+     - 115
+     - m°C
+     - X
+   * - rotations for 0.005 °C (3 sigma) of trim-reading noise
+     - 27 °C; the trim procedure uses 16,384
+     - 11,033
+     - 11,702
+     - 12,357
+     - 
+     - X
+   * - vdda rejection at vbe
+     - 1 kHz
+     - 88.4
+     - 89.6
+     - 90.8
+     - dB
+     - X
+   * - vdda rejection at vbe, lowest
+     - 1 kHz to 100 MHz
+     - 34.8
+     - 35.3
+     - 35.8
+     - dB
+     - X
+   * - vdda rejection at dVBE
+     - 1 kHz
+     - 109.7
+     - 110.9
+     - 112.4
+     - dB
+     - X
+   * - vdda rejection at dVBE, lowest
+     - 1 kHz to 100 MHz
+     - 39.4
+     - 40.4
+     - 41.8
+     - dB
+     - X
+   * - line sensitivity of the reading
+     - tt, 27 °C, vdda 3.0 to 3.6 V
+     - 
+     - 0.0009
+     - 
+     - °C/V
+     - X
+   * - vddd detector release
+     - ss, -40 °C, vdda 3.6 V, 20 us vddd ramp, 30 mismatch samples, ``make crossings-trip``
+     - 1.031
+     - 
+     - 1.047
+     - V
+     - X (shifter and detector)
    * - setup slack of the routed logic
      - 20 ns clock, slow and fast corners, 5 % derate
      - 9.33
-     -
-     -
+     - 
+     - 
      - ns
      - flow
    * - hold slack of the routed logic
      - 20 ns clock, slow and fast corners, 5 % derate
      - 0.109
-     -
-     -
+     - 
+     - 
      - ns
      - flow
 
-Not characterised: noise (no .noise estimate of the outputs has been run), supply rejection, and
-the vddd current at 50 MHz on the extracted layouts.
+Noise and supply rejection
+--------------------------
+
+The noise bench runs .noise of vbe, dVBE and the reading in each of the six DEM states with the
+ADC's 2 pF on both outputs. Most of the output noise is the thermal and shot noise of each side
+band-limited by the 2 pF, close to kT/2C on each output. At tt and 27 °C the rsil and rppd strips
+give 14.7 uV of the 44.4 uV on vbe, the bias loop 15 uV and the DAC 19 uV, both of which move all
+six units together and so reach dVBE only as 1 and 8 uV. The flicker of the unit sources, the
+npn13G2 and the side resistors (3 uV on dVBE) is cancelled by the six-state mean to first order,
+as unit and side mismatch are.
+
+One six-state reading carries 92 to 115 m°C rms of noise. Its white part falls with the number of
+rotations averaged, and the flicker of the loop, op-amp and DAC reference (2.5 to 6.0 m°C rms from 1 Hz)
+does not. A production trim that averages 16,384 rotations (197 ms) holds 3 sigma of its reading's
+noise under 0.005 °C at every corner. A reading used in the system sees the same noise, averaged
+over as many rotations as the system takes.
+
+Supply rejection is above 88 dB at 1 kHz on both outputs and falls to its lowest, 35 dB on vbe and
+39 dB on dVBE, between 1 and 10 MHz. Supply ripple in that band aliases into the ADC's samples, so
+vdda should be filtered there. Over 3.0 to 3.6 V the reading moves by 0.54 m°C at tt.
 
 Plots
 -----
 
 The plots are made by scripts/datasheet_plots.py, whose caption under each plot names its source.
-dVBE error comes from signoff's spec/values.csv of the CI run, loop gain and start-up from
-``make curves`` (signoff sim runs of the loop and startup benches), and inaccuracy and the trim
-transfer from the model records in doc/records (``make model-records`` and
-``make model-samples-tt``, ``-slow_cold`` and ``-fast_hot``).
+dVBE error comes from signoff's spec/values.csv of the CI run, loop gain, start-up, noise and
+supply rejection from ``make curves`` (signoff sim runs of the loop, startup, noise and psrr
+benches), and inaccuracy and the trim transfer from the model records in doc/records
+(``make model-records`` and ``make model-samples-tt``, ``-slow_cold`` and ``-fast_hot``), which
+were made before the DAC and the chopper were drawn.
 
 .. figure:: img/dvbe_error.png
 
@@ -353,11 +442,19 @@ transfer from the model records in doc/records (``make model-records`` and
 
    Loop gain and phase of the op-amp bias loop at every corner (Tian probe at vbp).
 
+.. figure:: img/noise.png
+
+   Output noise density of vbe and dVBE in DEM state 0 at 27 °C, with 2 pF on each output.
+
+.. figure:: img/psrr.png
+
+   Rejection of vdda ripple at vbe and dVBE in DEM state 0 at 27 °C.
+
 Layout
 ------
 
-The array and the bias loop are drawn by KLayout scripts on the kit's PCells (layout/) and pass
-the kit's DRC with no error and LVS against their schematics. The logic is placed and routed by the
+Every analog leaf is drawn by a KLayout script on the kit's PCells (layout/) and passes the kit's
+DRC with no error and LVS against its schematic. The logic is placed and routed by the
 kit's stock OpenROAD flow (flow/, ``make flow``).
 
 .. figure:: img/wastro_array.png
@@ -370,6 +467,24 @@ kit's stock OpenROAD flow (flow/, ``make flow``).
 
    Bias loop: op-amp, bias core with its common-centroid npn13G2 grid and compensation capacitor,
    and start-up.
+
+.. figure:: img/wastro_dac.png
+
+   Trim DAC, 217.7 x 158.0 um. 168 sink groups of 2.4 x 30 um in six columns, each segment's four
+   groups at mirrored places about the centre, the binary bits and series stacks in the middle, a
+   ring of dummies and ptap strips between the columns; the channel of sink nets above, with the
+   switch row on the right and the reference copy, cascodes and kick on the left.
+
+.. figure:: img/wastro_chopper.png
+
+   Chopper, 13.1 x 9.5 um. The vbe pair above the vbe5 pair, each row mirrored about the centre
+   line, taps in at the top, vbe and vbe5 out at the bottom on drops of equal length.
+
+.. figure:: img/wastro_control.png
+
+   Level shifter (left, 10.34 x 19.34 um, a row cell with rails across its full width) and vddd
+   detector (right, 53.32 x 30.10 um, its sixteen-device pull-up chain folded into rows on shared
+   well ties).
 
 .. figure:: img/wastro_logic.png
 

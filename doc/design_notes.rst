@@ -92,8 +92,12 @@ Layout
 ------
 
 The array and the three cells of the bias loop are drawn by layout/wastro_array.py and
-layout/wastro_loop.py on the kit's PCells. Figures here come from `signoff run` on
-signoff/wastro_array.toml and signoff/wastro_loop.toml (extracted, capacitance only).
+layout/wastro_loop.py, the trim DAC by layout/wastro_dac.py, the chopper by
+layout/wastro_chopper.py, and the level shifter and vddd detector by layout/wastro_control.py, all
+on the kit's PCells. Figures here come from `signoff run` or `signoff sim` on each block's own
+configuration (extracted, capacitance only), as each note says. In the CI run of commit 6111b5e
+every configuration ended SIGNOFF PASS: dac_trim_step 0.056 to 0.065 C (tt, 10 samples),
+chopper_dvbe_error -0.35 to +0.21 %, control_startup 0 to 10.4 us.
 
 - Array, DRC. The npn13G2 pSD rings were 0.30 um apart at the 7.0 um pitch and 0.27 um from the
   ptap strips, under the 0.31 um of pSD.b (54 errors). The gaps are filled with pSD. The unit riser

@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the
-kit's model cards. A second review of the plan and the specification added S1 to S3. Each row names
-the failing case, how bad it is, what the design does about it, and the run that shows it. Where
-the run belongs to a later step (corners and crossings, layout), the row says so, and the fix is
-already in the circuit.
+kit's model cards. A second review of the plan and the specification added S1 to S3, reviews of
+the landed design added the L and N rows, and reviews of the plans for later steps the P and Q
+rows. Each row names the failing case, how bad it is, what the design does about it, and the run
+that shows it. Where the run belongs to a later step (corners and crossings, layout, the macro),
+the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +227,88 @@ already in the circuit.
      - medium
      - The R1 crossing compares each of two settled states with the same state clocked once per 2 us.
      - R1 crossing run (design notes, Crossing runs).
+   * - N1
+     - A six-state reading carries about 0.08 C rms of noise, mostly kT/2C of the 2 pF sampling
+       capacitors, and a production trim from one reading misses by about as much against the
+       0.045 C that trim_residual claims from noise-free operating points. The op-amp's flicker moves
+       VBE and does not average away across rotations.
+     - medium
+     - The noise bench runs .noise of vbe, dVBE and the reading in every DEM state with the ADC's
+       2 pF and Sparse 1.3 (KLU gives wrong .noise results). It splits the noise into the array's
+       and chopper's flicker, which the rotation cancels, the flicker of the loop, op-amp and DAC
+       reference, which it keeps, and white noise, which is independent from state to state. The
+       production trim averages 16,384 rotations (README, Trim).
+     - noise bench, every corner at -40, 27 and 125 C, rows vbe_noise, dvbe_noise, reading_noise and
+       trim_rotations: vbe 37.7 to 52.9 uV and dVBE 39.5 to 54.3 uV rms from 1 Hz to 10 MHz, 92 to
+       115 mC rms a reading, 11,033 to 12,357 rotations at 27 C (CI run of commit 6111b5e).
+   * - N2
+     - model_agreement was judged only without mismatch, so a model that followed the nominal part
+       but not a sample's IS or resistor draw would pass.
+     - low
+     - The model bench compares the model with the same sample's transistors at -25 and 100 C in
+       every run, and the locked row judges 20 samples at each corner.
+     - model bench in CI: agreement in all 61 runs, worst 0.056 C (CI run of commit 6111b5e).
+   * - N3
+     - Set-up fails where python3 is an externally managed system Python that refuses pip.
+     - medium
+     - .ci/run installs pytest, numpy and matplotlib into a virtual environment in build/venv and
+       puts it first on PATH; the README's set-up does the same.
+     - .ci/run on a clean clone with PATH holding only /usr/local/sbin, /usr/local/bin, /usr/sbin,
+       /usr/bin, /sbin and /bin, and an empty HOME, at commit 6111b5e (2419 s, passed), where
+       /usr/bin/python3 (3.13) refuses pip as externally managed and built build/venv.
+   * - N4
+     - The vddd detector released at 1.024 V at ss, -40 C, vdda 3.6 V, 56 mV under the lowest vddd,
+       with no run of its mismatch there.
+     - medium
+     - None needed: the drawn detector with 30 mismatch samples releases at 1.0474 V at the latest,
+       32.6 mV below 1.08 V, outside the 20 mV that would move the trip point.
+     - crossings-trip (design notes, Crossing runs): 1.0313 to 1.0474 V, sigma 4.3 mV, drawn shifter
+       and detector extracted.
+   * - N5
+     - In the power-order runs at tt, -40 C, dVBE enters the 1 % band about 5 us after the supplies
+       are up, leaves it near 10 us and settles 9.3 us after release; the cause is not known.
+     - low
+     - Open. It belongs to the macro step, where the R4 crossing runs again on the extracted macro.
+       control_startup at tt, -40 C, 1 us ramp (the shifter and detector drawn, the other leaves
+       schematic) settles at 10.4 us against 4.4 us with every analog leaf extracted, which may be
+       the same excursion; it was not looked into.
+     - open (macro step).
+   * - Q1
+     - The drawn macro joins the emitters, vss and vss_sense in metal, which the Rparasitic stand-ins
+       of the top-level SPICE do not, so macro LVS fails.
+     - high
+     - Open. It belongs to the macro step: the emitter port tied to vss in wastro_analog and
+       vss_sense leaving through a drawn rppd of about 1 kOhm.
+     - open (macro step).
+   * - Q2
+     - Leaf scripts name their PCell variants afresh, so a plain second GDS read merges different
+       cells of the same name.
+     - high
+     - Open for the macro script, which copies each leaf with its own cell tree. The four new leaves
+       already save their PCell variants as static cells named after the leaf (for example
+       wastro_trim_dac_nmosHV_0).
+     - open (macro step).
+   * - Q3
+     - Drawing the chopper and the DAC disables both circuit faults, which patched their schematics.
+     - medium
+     - Both faults are slips in wastro_analog in spice/wastro.spice, added with the two layout keys:
+       the chopper's x and xm exchanged, and the DAC's seg and segb groups exchanged.
+     - [[fault]] entries in signoff/wastro.toml, caught in the CI run of commit 6111b5e with the
+       extracted chopper and DAC: dVBE +13.5 to +23.3 % and -92 codes of trim margin.
+   * - Q4
+     - A DAC drawn finger by finger extracts as about 1,150 devices and makes every whole-circuit
+       bench several times slower.
+     - medium
+     - Every sink is built from 2.4u x 30u groups of eight units' area, one device each, with series
+       stacks for fractions; the schematic holds the same 166 groups and 20 dummies (240 devices,
+       and 240 extracted). One model run and one slow_cold start-up run were timed with the drawn
+       DAC first: 59 s against 27 to 33 s, and 5.6 against 5.3 minutes for the longest start-up run.
+     - design notes (Layout); CI wall-time table at commit 6111b5e: 2419 s in all, the model bench
+       149 run minutes for 61 runs, the configurations side by side.
+   * - Q5
+     - The routed logic lives only in the flow bench's run folder, so the benches simulate the netlist
+       from before clock-tree synthesis and hold repair.
+     - medium
+     - Open. It belongs to the macro step; the rows whose benches hold the logic stay met on the
+       schematic until then.
+     - open (macro step).

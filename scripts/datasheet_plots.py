@@ -106,7 +106,7 @@ def plot_dvbe_error(values, run, out):
     axes.set_ylabel("DEM-averaged ΔVBE error (%)")
     axes.legend(fontsize=7)
     finish(figure, axes, f"scripts/datasheet_plots.py from signoff's values.csv ({run}); "
-           "transistors, array and bias loop extracted, code 175", out / "dvbe_error.png")
+           "transistors, every analog leaf extracted, code 175", out / "dvbe_error.png")
 
 
 # LOOP GAIN
@@ -151,14 +151,18 @@ def plot_startup(curves, out):
     axes.set_ylabel("ΔVBE (mV)")
     axes.legend(fontsize=7)
     finish(figure, axes, "scripts/datasheet_plots.py from make curves (signoff sim, startup bench, slow_cold, -40 °C, "
-           "vdda ramps to 3.0 V); whole circuit, array and bias loop extracted", out / "startup.png")
+           "vdda ramps to 3.0 V); whole circuit, analog leaves extracted, logic from its netlist", out / "startup.png")
 
 
 # NOISE
 def plot_noise(curves, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        folder = curves / "noise/spec/noise" / f"{corner}_temp_27"
+        # signoff names the folder temp_27.0 when --at gives the temperature
+        folders = sorted((curves / "noise/spec/noise").glob(f"{corner}_temp_27*"))
+        if not folders:
+            raise PlotError(f"no {corner} noise run at 27 °C under {curves / 'noise/spec/noise'} (run make curves)")
+        folder = folders[0]
         for output, style, label in (("vbe", "-", "vbe"), ("dvbe", "--", "ΔVBE")):
             frequency, density = read_columns(folder / f"spectrum_{output}_0.dat", 1)
             axes.loglog(frequency, [1e9 * value for value in density], style, color=COLOURS[corner],
@@ -167,7 +171,7 @@ def plot_noise(curves, out):
     axes.set_ylabel("output noise (nV/√Hz)")
     axes.legend(fontsize=6, ncol=2)
     finish(figure, axes, "scripts/datasheet_plots.py from make curves (signoff sim, noise bench, every corner at 27 °C, "
-           "DEM state 0, 2 pF on each output); array and bias loop extracted", out / "noise.png")
+           "DEM state 0, 2 pF on each output); every analog leaf extracted", out / "noise.png")
 
 
 # SUPPLY REJECTION
@@ -181,7 +185,7 @@ def plot_psrr(curves, out):
     axes.set_ylabel("rejection of vdda (dB)")
     axes.legend(fontsize=6, ncol=2)
     finish(figure, axes, "scripts/datasheet_plots.py from make curves (signoff sim, psrr bench, every corner at 27 °C, "
-           "DEM state 0); array and bias loop extracted", out / "psrr.png")
+           "DEM state 0); every analog leaf extracted", out / "psrr.png")
 
 
 # INACCURACY AFTER TRIM

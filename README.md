@@ -74,11 +74,11 @@ python3 -m wastro.trim --vbe $VBE2 --dvbe $DVBE2 --code-read $CODE1    # second 
 Each reading is the six-state mean of vbe - vss_sense and of vbe5 - vbe, in volts, averaged over
 16,384 rotations (197 ms with 2 us states). One rotation carries about 0.1 C rms of noise, mostly
 the sampling noise of the ADC's 2 pF capacitors, which falls with the count, while the flicker of
-the loop, op-amp and DAC reference does not. The noise bench finds that 11,039 to 12,360 rotations
+the loop, op-amp and DAC reference does not. The noise bench finds that 11,033 to 12,357 rotations
 hold 3 sigma of the trim reading's noise under 0.005 C at 27 C, and its row trim_rotations holds
 that figure under the 16,384 used here. That noise adds to the trim_residual figure, which is
 taken from noise-free operating points. A single reading predicts the new code from a model of the
-DAC that misses its curvature and mismatch far from 175, and left the reading up to 0.14 C off at
+DAC that misses its curvature and mismatch far from 175, and left the reading up to 0.24 C off at
 27 C (trim27 bench, 10 mismatch samples at each corner).
 
 ## Model and logic
@@ -98,27 +98,31 @@ benches/flow.py). The datasheet is doc/datasheet.rst.
 
 ## Results
 
-The bias loop (op-amp, bias core, start-up) and the array with the bipolar core are drawn, and
-every bench simulates their extracted netlists (capacitance only). The trim DAC, chopper, level
-shifters, vddd detector and logic stay schematic, with estimated wire loads between blocks. The
-figures below come from the CI run of a clean clone at commit f6f5c07 (`signoff run` on the three
-configurations, 1189 s on 8 cores), which ended SIGNOFF PASS on wastro.toml, wastro_array.toml and
-wastro_loop.toml. The datasheet (doc/datasheet.rst) gives them with min, typical and max.
+Every analog leaf is drawn: the array with the bipolar core, the bias loop (op-amp, bias core,
+start-up), the trim DAC, the chopper, the level shifter and the vddd detector. Every bench
+simulates their extracted netlists (capacitance only), and the logic stays the synthesised netlist
+until the macro is assembled, so the rows whose benches hold the logic (startup, supply_current,
+main_typical, main_corners) are met on the schematic of the logic and the extracted analog leaves.
+Estimated wire loads stand for the runs between blocks. The figures below come from the CI run of
+a clean clone at commit 6111b5e (`signoff run` on the six configurations side by side, 2419 s on 8
+cores with an empty HOME and only the system's folders on PATH), which ended SIGNOFF PASS on
+wastro.toml, wastro_array.toml, wastro_loop.toml, wastro_dac.toml, wastro_chopper.toml and
+wastro_control.toml. The datasheet (doc/datasheet.rst) gives them with min, typical and max.
 
 | row | limit | figure | where | from |
 | --- | --- | --- | --- | --- |
-| dvbe_sigma | 0.2 % or less | 0.106 % (a single static state: 3.2 %) | tt, 30 mismatch samples | extracted array and loop |
-| dvbe_error | within 0.5 % | -0.35 to +0.21 % | 3 corners at -40, 27 and 125 C | extracted array and loop |
-| inaccuracy | within 2.0 C | 0.44 C worst (tt 0.28 C); 0.066 to 0.21 C without mismatch | 3 corners, 20 mismatch samples each, -40 to 125 C in 1 C steps | model |
-| inaccuracy_stretch | within 1.0 C | 0.44 C | as inaccuracy | model |
-| phase_margin | 55 deg or more | 83.8 to 85.0 deg, crossover 0.54 to 0.70 MHz | 3 corners at -40, 27 and 125 C | extracted loop |
-| startup | 20 us or less | 0 to 6.12 us | 3 corners, -40 and 125 C, 1 and 100 us ramps | extracted array and loop |
-| supply_current | 25 uA or less | 16.5 uA (vddd 0.31 uA with one state per 2 us; 7.76 uA at 50 MHz in the R1 crossing run on the schematic) | tt, code 256 | extracted array and loop |
-| trim_step | 0.1 C or less | 0.056 to 0.069 C | 3 corners at 27 C, 10 samples each | extracted array and loop |
-| trim_range | 1 code or more | 89 codes (tt 134) | 3 corners, 20 mismatch samples each | model |
-| main_typical | within 2 C | -0.069 and +0.060 C | tt, -40 and 125 C | extracted array and loop |
-| main_corners | within 2 C | -0.20 to +0.21 C | 3 corners, -40 and 125 C | extracted array and loop |
-| model_agreement | 0.2 C or less | 0.0067 to 0.0098 C | 3 corners, -25 and 100 C (outside the fit) | model against extracted array and loop |
+| dvbe_sigma | 0.2 % or less | 0.112 % (a single static state: 3.4 %) | tt, 30 mismatch samples | extracted |
+| dvbe_error | within 0.5 % | -0.35 to +0.21 % | 3 corners at -40, 27 and 125 C | extracted |
+| inaccuracy | within 2.0 C | 0.48 C worst (tt 0.32 C) | 3 corners, 20 mismatch samples each, -40 to 125 C in 1 C steps | model |
+| inaccuracy_stretch | within 1.0 C | 0.48 C | as inaccuracy | model |
+| phase_margin | 55 deg or more | 83.8 to 85.0 deg, crossover 0.54 to 0.70 MHz | 3 corners at -40, 27 and 125 C | extracted |
+| startup | 20 us or less | 0 to 6.43 us | 3 corners, -40 and 125 C, 1 and 100 us ramps | extracted, logic schematic |
+| supply_current | 25 uA or less | 16.6 uA (vddd 0.30 uA with one state per 2 us; 7.76 uA at 50 MHz in the R1 crossing run on the schematic) | tt, code 256 | extracted, logic schematic |
+| trim_step | 0.1 C or less | 0.053 to 0.066 C | 3 corners at 27 C, 10 samples each | extracted |
+| trim_range | 1 code or more | 90 codes (tt 137) | 3 corners, 20 mismatch samples each | model |
+| main_typical | within 2 C | -0.081 and +0.025 C | tt, -40 and 125 C | extracted, logic schematic |
+| main_corners | within 2 C | -0.22 to +0.17 C | 3 corners, -40 and 125 C | extracted, logic schematic |
+| model_agreement | 0.2 C or less | 0.056 C worst (tt 0.020 C) | 3 corners, 20 mismatch samples each, -25 and 100 C (outside the fit) | model against extracted transistors of the same sample |
 | logic_bench | 0 failures | 0 | RTL around the model | Icarus |
 | logic_reset | 0 unknown outputs | 0 | synthesised netlist on the kit's cell models | Icarus |
 | flow_setup_slack, flow_hold_slack | 0 ns or more | 9.33 ns, 0.109 ns | routed logic, slow and fast corners | OpenROAD flow |
@@ -126,20 +130,32 @@ wastro_loop.toml. The datasheet (doc/datasheet.rst) gives them with min, typical
 | flow_route_violations | 0 | 0 | | OpenROAD flow |
 | array_dvbe_error | within 0.5 % | -0.20 to +0.37 % | 3 corners at -40, 27 and 125 C, array alone | extracted array |
 | loop_phase_margin | 55 deg or more | 83.8 to 85.0 deg | 3 corners at -40, 27 and 125 C, loop alone | extracted loop |
-| trim_residual (own row) | within 0.045 C | -0.044 to +0.017 C (one reading: up to 0.14 C) | 3 corners at 27 C, 10 samples each | extracted array and loop |
-| trim_range_nominal (own row) | 1 code or more | 171 codes | tt, no mismatch | model |
+| dac_trim_step | 0.1 C or less | 0.056 to 0.065 C | tt at 27 C, 10 samples, the other leaves schematic | extracted DAC |
+| chopper_dvbe_error | within 0.5 % | -0.35 to +0.21 % | 3 corners at -40, 27 and 125 C, the other leaves schematic | extracted chopper |
+| control_startup | 20 us or less | 0 to 10.4 us | 3 corners, -40 and 125 C, 1 and 100 us ramps, the other leaves schematic | extracted shifter and detector |
+| trim_residual (own row) | within 0.045 C | -0.017 to +0.017 C (one reading: up to 0.24 C) | 3 corners at 27 C, 10 samples each | extracted |
+| trim_range_nominal (own row) | 1 code or more | 172 codes | tt, no mismatch | model |
+| vbe_noise (own row) | 60 uV or less | 37.7 to 52.9 uV rms, 1 Hz to 10 MHz | 3 corners at -40, 27 and 125 C, noisiest DEM state, 2 pF | extracted |
+| dvbe_noise (own row) | 60 uV or less | 39.5 to 54.3 uV rms, 1 Hz to 10 MHz | as vbe_noise | extracted |
+| reading_noise (own row) | 150 mC or less | 92 to 115 mC rms a six-state reading | as vbe_noise | extracted |
+| trim_rotations (own row) | 16,384 or fewer | 11,033 to 12,357 | 3 corners at 27 C | extracted |
+| psrr_vbe (own row) | 30 dB or more | 34.8 to 35.8 dB (88.4 to 90.8 dB at 1 kHz) | 3 corners at 27 C, 1 kHz to 100 MHz, state 0 | extracted |
+| psrr_dvbe (own row) | 35 dB or more | 39.4 to 41.8 dB (109.7 to 112.4 dB at 1 kHz) | as psrr_vbe | extracted |
+| line_sensitivity (own row) | 0.01 C/V or less | 0.0009 C/V (0.54 mC from 3.0 to 3.6 V) | tt at 27 C, code 175 | extracted |
 
-The 200-sample model records (`make model-samples-CORNER`, doc/records/) ran after that CI run,
-on the same circuit and fit: all 603 runs finished, with a worst inaccuracy of 0.32 C at tt, 0.42 C
-at slow_cold and 0.52 C at fast_hot, and 89 codes of trim margin at the least.
+The 200-sample model records (`make model-samples-CORNER`, doc/records/) ran on the circuit
+before the DAC and the chopper were drawn (after the CI run of commit f6f5c07), and were not run
+again: all 603 runs finished, with a worst inaccuracy of 0.32 C at tt, 0.42 C at slow_cold and
+0.52 C at fast_hot, and 89 codes of trim margin at the least.
 
-Both drawn blocks pass the kit's DRC with no error and match their schematics in LVS. Four planted
-faults are caught in CI: the chopper taking vbe5 from x instead of xm (dvbe_error, +11.3 to +19.4 %),
-one npn13G2 of side X strapped to side Y in the array script (lvs), the gate lines of the DAC's
-segment switches exchanged (trim_range_nominal, -92 codes) and the side register of the sequencer a
-clock late (logic_bench, 136 failures). The sensor bench also
-prints the whole-rotation mean of dVBE beside the settled one. It lies 0.6 to 1.1 % lower, from the
-settling after each state change, which is why the reading uses the settled states. The crossing
+Every drawn leaf passes the kit's DRC with no error and matches its schematic in LVS. Four planted
+faults are caught in CI: the chopper's x and xm taps exchanged in wastro_analog (dvbe_error), one
+npn13G2 of side X strapped to side Y in the array script (lvs), the DAC's seg and segb lines
+exchanged in wastro_analog (trim_range_nominal) and the side register of the sequencer a clock late
+(logic_bench). The chopper fault raised dVBE by 13.5 to 23.3 %, the DAC fault left the part
+needing code -92 and the sequencer fault gave 136 failures. The sensor bench also prints the
+whole-rotation mean of dVBE beside the settled one. It lies 0.7 to 1.4 % lower, from the settling
+after each state change, which is why the reading uses the settled states. The crossing
 runs outside CI (passives against transistors, fast and hot at low supply, the 50 MHz clock, power
 sequencing, the level shifter, the ground step, self-heating and the supply dip) are tabulated in
 the design notes.
@@ -155,6 +171,24 @@ sources in halves (0 to 5, then 5 to 0) with a dummy at each end of the row.
 
 The bias loop, made from the GDS by layout/wastro_loop.py: op-amp, bias core with its
 common-centroid npn13G2 grid and compensation capacitor, and start-up.
+
+![trim DAC](doc/img/wastro_dac.png)
+
+The trim DAC, made from the GDS by layout/wastro_dac.py: 168 sink groups of 2.4 x 30 um in six
+columns with each segment's four groups at mirrored places about the centre and the binary bits
+and stacks in the middle, a ring of dummies, the channel of sink nets above, and the switch row
+with the trim lines leaving at the top edge.
+
+![chopper](doc/img/wastro_chopper.png)
+
+The chopper, made from the GDS by layout/wastro_chopper.py: the vbe pair above the vbe5 pair,
+each row mirrored about the centre line, taps in at the top and vbe, vbe5 out at the bottom.
+
+![level shifter and vddd detector](doc/img/wastro_control.png)
+
+The level shifter (left, a row cell that abuts 27 times in the macro) and the vddd detector
+(right, its sixteen-device pull-up chain folded into rows), made from the GDS by
+layout/wastro_control.py.
 
 ## Tools
 
