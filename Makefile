@@ -165,13 +165,22 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, so that the long runs of one fill the cores that the tail of
-# another leaves idle. Each run's output is printed whole once all have ended.
+# another leaves idle. Each run's output is printed whole once all have ended. A deck that two runs
+# simulate alike (the start-up points of wastro and wastro_control, the sensor's 27 C readings of one
+# corner) is simulated once, through the folder that WASTRO_SHARED_RUNS names (benches/simulate.py).
+# The whole-circuit configurations hold the longest chains of runs (the sensor's three readings after the
+# model and start-up runs), so the four block configurations, whose runs take under a minute of CPU each,
+# run at a lower priority and take the cores that those leave idle. The macro's configuration, with its
+# one long supply run, keeps the normal priority.
 SIGNOFF_RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_LATER := signoff/wastro_array.toml signoff/wastro_chopper.toml signoff/wastro_dac.toml signoff/wastro_loop.toml
 
 signoff: all
-	@mkdir -p build/signoff-logs
-	@for config in $(SIGNOFF_RUNS); do name=$$(basename $$config .toml); \
-		( signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status ) & \
+	@rm -rf build/shared-runs; mkdir -p build/signoff-logs build/shared-runs
+	@export WASTRO_SHARED_RUNS=$(CURDIR)/build/shared-runs; \
+	for config in $(SIGNOFF_RUNS); do name=$$(basename $$config .toml); \
+		case " $(SIGNOFF_LATER) " in *" $$config "*) nice=10;; *) nice=0;; esac; \
+		( nice -n $$nice signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status ) & \
 	done; wait; \
 	status=0; for config in $(SIGNOFF_RUNS); do name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; cat build/signoff-logs/$$name.log; \

@@ -12,8 +12,12 @@ from . import simulate
 
 STATE_SECONDS = 2e-6
 WINDOW_SECONDS = 0.5e-6
-STOP_SECONDS = 18.2e-6
 STATES = 6
+# Reset is released at 0.1 us. Two short clock pulses at 0.2 and 0.4 us carry the sequencer through its
+# two-edge reset synchroniser, and from 0.6 us the clock gives one 2 us state a period: the rotation
+# 1, 2, 3, 4, 5, 0 runs from 0.6 to 12.6 us, and the run stops 0.2 us after it.
+CLOCK_START_SECONDS = 0.6e-6
+STOP_SECONDS = 12.8e-6
 
 
 def bench(temp, code, corner):
@@ -32,9 +36,12 @@ def bench(temp, code, corner):
              "* ADC SAMPLING CAPACITORS",
              "xadc1 vbe vss cap_cmim w=40u l=25u m=1", "xadc2 vbe5 vss cap_cmim w=40u l=25u m=1", "",
              "* CONTROLLER OUTPUTS",
-             "* One state per clock period with step held high; 0.2 ns edges through 100 Ohm.",
-             f"vclk clk_drive 0 pulse(0 {vddd} 1u 0.2n 0.2n 0.9996u 2u)", "rclk clk_drive clk 100",
-             f"vreset reset_drive 0 pwl(0 0 0.5u 0 0.5002u {vddd})", "rreset reset_drive rst_n 100",
+             "* One state per clock period with step held high; 0.2 ns edges through 100 Ohm. The two",
+             "* synchroniser pulses of vsync end before the clock's first period.",
+             f"vclk clk_drive clk_sync pulse(0 {vddd} {CLOCK_START_SECONDS} 0.2n 0.2n 0.9996u 2u)",
+             f"vsync clk_sync 0 pwl(0 0 0.2u 0 0.2002u {vddd} 0.3u {vddd} 0.3002u 0 0.4u 0 0.4002u {vddd} 0.5u {vddd} 0.5002u 0)",
+             "rclk clk_drive clk 100",
+             f"vreset reset_drive 0 pwl(0 0 0.1u 0 0.1002u {vddd})", "rreset reset_drive rst_n 100",
              f"vstep step_drive 0 dc {vddd}", "rstep step_drive step 100"]
     for bit, value in enumerate(trim_bits):
         lines += [f"vtrim{bit} trim{bit}_drive 0 dc {vddd * value}", f"rtrim{bit} trim{bit}_drive trim{bit} 1k"]
@@ -80,10 +87,30 @@ def settled_states(columns, vddd):
     return vbe_mean, dvbe_mean, area / (finish - begin), per_state
 
 
+def header_lines(folder):
+    """The model and cell lines, with the sign-off's header written out without its .temp line.
+
+    Each deck sets its own temperature, so the two reading temperatures of one corner give the same
+    27 C decks, which the sign-off then simulates once (simulate.run_shared).
+    """
+    lines = []
+    for line in simulate.header_lines(folder):
+        if os.environ.get("SIGNOFF_HEADER") and line == f'.include "{os.environ["SIGNOFF_HEADER"]}"':
+            lines += [row for row in Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
+                      if not row.lower().startswith(".temp")]
+        else:
+            lines.append(line)
+    return lines
+
+
 def read_at(header, temp, code, corner, folder, name):
-    log = simulate.run(header + "\n" + bench(temp, code, corner), folder, name)
+    log, where = simulate.run_shared(header + "\n" + bench(temp, code, corner), folder, name, ["sensor.dat"])
+    if where != Path(folder):
+        print(f"sensor: {name} was simulated in {where}", file=sys.stderr)
     if "Transient op finished" in log:
         raise simulate.SimulationError(f"{name}: the operating point converged only by the transient fallback")
+    if f"Doing analysis at TEMP = {temp:.6f}" not in log:
+        raise simulate.SimulationError(f"{name}: ngspice did not simulate at {temp} C")
     columns = simulate.read_table(Path(folder) / "sensor.dat", 6)
     return settled_states(columns, corner["vddd"])
 
@@ -97,7 +124,7 @@ def main(argv=None):
         corner = simulate.corner()
         temp = corner["temp"] if arguments.temp is None else arguments.temp
         folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="wastro_sensor_"))
-        header = "* sensor\n" + "\n".join(simulate.header_lines(folder))
+        header = "* sensor\n" + "\n".join(header_lines(folder))
 
         readings = {}
 

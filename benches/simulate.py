@@ -1,5 +1,8 @@
 """ngspice runs of the whole macro, under the sign-off's header or the project's own."""
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import shutil
@@ -11,6 +14,8 @@ MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEAVES = ["wastro_opamp", "wastro_bias", "wastro_startup", "wastro_trim_dac", "wastro_array", "wastro_chopper",
           "wastro_level_shifter", "wastro_vddd_detect"]
+# .include FILE and .lib FILE SECTION bring a file; .lib SECTION alone opens a section inside one
+INCLUDED = re.compile(r'^\.(?:include\s+"?([^"\s]+)"?\s*$|lib\s+"?([^"\s]+)"?\s+\S+\s*$)', re.I)
 FAILURES = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                       r"unable to open|undefined parameter|no such vector|could not find", re.I | re.M)
 
@@ -76,7 +81,7 @@ def spiceinit(folder):
     return {"PDK": "ihp-sg13g2"}
 
 
-def run(deck, folder, name, minutes=30):
+def run(deck, folder, name, minutes=60):
     """Run one deck in folder and return its log. Any ngspice error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -96,6 +101,66 @@ def run(deck, folder, name, minutes=30):
         line = FAILURES.search(log)
         raise SimulationError(f"{path}: ngspice failed ({line.group(0).strip() if line else f'exit {done.returncode}'}); see {folder / (name + '.log')}")
     return log
+
+
+def deck_text(deck, folder, seen=None):
+    """The deck as ngspice reads it: every .include and .lib file in place, comment lines left out.
+
+    Paths are taken from the deck's folder. A .lib line brings its whole file, every section.
+    """
+    seen = set() if seen is None else seen
+    lines = []
+    for line in deck.splitlines():
+        if line.startswith("*") or not line.strip():
+            continue
+        found = INCLUDED.match(line)
+        if not found:
+            lines.append(line)
+            continue
+        named = found.group(1) or found.group(2)
+        path = (Path(folder) / named).resolve()
+        if not path.is_file():
+            raise SimulationError(f"the deck includes {named}, which is no file")
+        lines.append(line.split()[0] + " " + " ".join(line.split()[2:]))
+        if path not in seen:
+            seen.add(path)
+            lines.append(deck_text(path.read_text(errors="replace"), path.parent, seen))
+    return "\n".join(lines)
+
+
+def run_shared(deck, folder, name, outputs=(), minutes=60):
+    """run(), but a deck that another run of the same sign-off has simulated is not simulated again.
+
+    `make signoff` runs the configurations side by side and names an empty folder in WASTRO_SHARED_RUNS.
+    A run keys its deck by deck_text() with the ngspice start-up file, takes the key's lock there, and either
+    copies the log and the output files that the first run left, or simulates in its own folder and leaves
+    them. Without WASTRO_SHARED_RUNS every deck is simulated. Returns the log and the folder that simulated it.
+    """
+    store = os.environ.get("WASTRO_SHARED_RUNS")
+    if not store:
+        return run(deck, folder, name, minutes), Path(folder)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    start = Path(os.environ.get("SPICE_USERINIT_DIR") or folder) / ".spiceinit"
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        spiceinit(folder)
+    text = deck_text(deck, folder) + "\n" + (start.read_text() if start.is_file() else "")
+    entry = Path(store) / hashlib.sha256(text.encode()).hexdigest()[:24]
+    entry.mkdir(parents=True, exist_ok=True)
+    with open(entry / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (entry / "made.json").is_file():
+            made = json.loads((entry / "made.json").read_text())
+            (folder / f"{name}.sp").write_text(deck)
+            for output in [f"{name}.log", *outputs]:
+                shutil.copyfile(entry / output, folder / output)
+            (folder / f"{name}.shared").write_text(f"simulated in {made['folder']}\n")
+            return (folder / f"{name}.log").read_text(), Path(made["folder"])
+        log = run(deck, folder, name, minutes)
+        for output in [f"{name}.log", *outputs]:
+            shutil.copyfile(folder / output, entry / output)
+        (entry / "made.json").write_text(json.dumps({"folder": str(folder)}) + "\n")
+        return log, folder
 
 
 def read_table(path, columns):
