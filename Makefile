@@ -164,24 +164,28 @@ constants: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, so that the long runs of one fill the cores that the tail of
-# another leaves idle. Each run's output is printed whole once all have ended. A deck that two runs
-# simulate alike (the start-up points of wastro and wastro_control, the sensor's 27 C readings of one
-# corner) is simulated once, through the folder that WASTRO_SHARED_RUNS names (benches/simulate.py).
-# The whole-circuit configurations hold the longest chains of runs (the sensor's three readings after the
-# model and start-up runs), so the four block configurations, whose runs take under a minute of CPU each,
-# run at a lower priority and take the cores that those leave idle. The macro's configuration, with its
-# one long supply run, keeps the normal priority.
+# The configurations run side by side. A deck that two runs simulate alike (the start-up points of
+# wastro and wastro_control, the sensor's 27 C readings of one corner) is simulated once, through the
+# folder that WASTRO_SHARED_RUNS names (benches/simulate.py). signoff starts a configuration's runs in
+# the order of its rows, and wastro's sensor rows, with three readings in a row each, come after its
+# model and start-up rows, so the CI ends with them. wastro and wastro_control start first, and
+# wastro_control takes all 12 start-up points at once (-j 12), which wastro's startup rows then read.
+# The macro's and the four blocks' configurations start when wastro_control has ended, at nice 10,
+# on the cores that the sensor's readings leave idle. Each run's output is printed whole at the end.
 SIGNOFF_RUNS := $(filter-out %.limits.toml,$(CONFIGS))
-SIGNOFF_LATER := signoff/wastro_array.toml signoff/wastro_chopper.toml signoff/wastro_dac.toml signoff/wastro_loop.toml
+SIGNOFF_LATER := signoff/wastro_macro.toml signoff/wastro_array.toml signoff/wastro_chopper.toml \
+	signoff/wastro_dac.toml signoff/wastro_loop.toml
+SIGNOFF_FIRST := $(filter-out $(SIGNOFF_LATER) signoff/wastro_control.toml,$(SIGNOFF_RUNS))
 
 signoff: all
 	@rm -rf build/shared-runs; mkdir -p build/signoff-logs build/shared-runs
 	@export WASTRO_SHARED_RUNS=$(CURDIR)/build/shared-runs; \
-	for config in $(SIGNOFF_RUNS); do name=$$(basename $$config .toml); \
-		case " $(SIGNOFF_LATER) " in *" $$config "*) nice=10;; *) nice=0;; esac; \
-		( nice -n $$nice signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status ) & \
-	done; wait; \
+	run() { name=$$(basename $$1 .toml); \
+		$$2 signoff run $$3 $$1 > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status; }; \
+	for config in $(SIGNOFF_FIRST); do run $$config "" "" & done; \
+	( run signoff/wastro_control.toml "" "-j 12"; \
+	  for config in $(SIGNOFF_LATER); do run $$config "nice -n 10" "" & done; wait ) & \
+	wait; \
 	status=0; for config in $(SIGNOFF_RUNS); do name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; cat build/signoff-logs/$$name.log; \
 		[ "$$(cat build/signoff-logs/$$name.status)" = 0 ] || status=1; done; exit $$status

@@ -12,12 +12,8 @@ from . import simulate
 
 STATE_SECONDS = 2e-6
 WINDOW_SECONDS = 0.5e-6
+STOP_SECONDS = 18.2e-6
 STATES = 6
-# Reset is released at 0.1 us. Two short clock pulses at 0.2 and 0.4 us carry the sequencer through its
-# two-edge reset synchroniser, and from 0.6 us the clock gives one 2 us state a period: the rotation
-# 1, 2, 3, 4, 5, 0 runs from 0.6 to 12.6 us, and the run stops 0.2 us after it.
-CLOCK_START_SECONDS = 0.6e-6
-STOP_SECONDS = 12.8e-6
 
 
 def bench(temp, code, corner):
@@ -36,12 +32,9 @@ def bench(temp, code, corner):
              "* ADC SAMPLING CAPACITORS",
              "xadc1 vbe vss cap_cmim w=40u l=25u m=1", "xadc2 vbe5 vss cap_cmim w=40u l=25u m=1", "",
              "* CONTROLLER OUTPUTS",
-             "* One state per clock period with step held high; 0.2 ns edges through 100 Ohm. The two",
-             "* synchroniser pulses of vsync end before the clock's first period.",
-             f"vclk clk_drive clk_sync pulse(0 {vddd} {CLOCK_START_SECONDS} 0.2n 0.2n 0.9996u 2u)",
-             f"vsync clk_sync 0 pwl(0 0 0.2u 0 0.2002u {vddd} 0.3u {vddd} 0.3002u 0 0.4u 0 0.4002u {vddd} 0.5u {vddd} 0.5002u 0)",
-             "rclk clk_drive clk 100",
-             f"vreset reset_drive 0 pwl(0 0 0.1u 0 0.1002u {vddd})", "rreset reset_drive rst_n 100",
+             "* One state per clock period with step held high; 0.2 ns edges through 100 Ohm.",
+             f"vclk clk_drive 0 pulse(0 {vddd} 1u 0.2n 0.2n 0.9996u 2u)", "rclk clk_drive clk 100",
+             f"vreset reset_drive 0 pwl(0 0 0.5u 0 0.5002u {vddd})", "rreset reset_drive rst_n 100",
              f"vstep step_drive 0 dc {vddd}", "rstep step_drive step 100"]
     for bit, value in enumerate(trim_bits):
         lines += [f"vtrim{bit} trim{bit}_drive 0 dc {vddd * value}", f"rtrim{bit} trim{bit}_drive trim{bit} 1k"]

@@ -444,6 +444,77 @@ in every whole-circuit bench, which made one supply run 6 min 47 s against 4 min
   100 us control_startup runs passed signoff's 30-minute time-out, and those rows had no value.
   The whole-circuit transients (sensor, startup, control_startup) now allow 60 minutes. CI was not
   run again after that change, and its wall time at the macro step is not measured.
+- The CI run after that change (commit 35b68f8) passed every configuration, in 5122 s: over the
+  45-minute aim and the 60-minute bound. Each bench was then timed on its own on this machine
+  (/usr/bin/time, user seconds): one sensor run (tt, -40 C: three 18.2 us transients of the whole
+  macro) 1396 s; a model run 113 s (three runs at slow_cold in 339 s); startup at tt, -40 C, 100 us
+  ramp 626 s and control_startup at the same point 563 s; trim27 88 s; dem_op 33 s; chopper_op 37 s;
+  dac_trim 19 s; the loop's DRC 29 s. Over all rows that is about 560 CPU minutes, 70 minutes of the
+  8 cores before any run waits. signoff also starts a configuration's runs in the order of its rows,
+  8 at a time, and the sensor rows follow the dem_op, model, loop, startup, supply and trim rows: in
+  the run of 1d39878 the sensor runs started 62 minutes into wastro's spec check, and their three
+  serial readings made the tail.
+- Work that repeats was taken out (commit 7e3c448):
+
+  - control_startup simulated the start-up of the same macro as startup, with the other leaves from
+    their schematics. signoff/wastro_control.toml now lists every leaf and the routed logic with their
+    layouts (DRC, LVS and extraction pass on all nine in 27 s), both rows run benches/startup.py on
+    benches/startup.sp, and the two configurations simulate each point once: under `make signoff`,
+    benches/simulate.run_shared keys a deck by its text with every included file in place (the
+    kit's cards, the header, the extracted cells) and the ngspice start-up file, and a second run of
+    the same key copies the first one's log and data. At fast_hot, 125 C, 1 us ramp, the startup run
+    took 386 s and the control_startup run beside it 14 s, both 5.2566 us. The extracted netlists and
+    headers of the two configurations were compared line by line and are equal.
+  - The sensor trims at 27 C in each of its two reading temperatures with the same two decks. The
+    decks now set their own temperature and leave the header's .temp line out, so both temperatures
+    of a corner share their 27 C readings; a reading checks that ngspice ran at its temperature. A
+    27 C deck written so gave the same output, bit for bit, as the deck with the header's .temp line
+    (slow_cold, 0.4 us). Two synchroniser pulses during reset also carried the sequencer to its first
+    state at 0.6 us instead of 5 us, so that each run stopped at 12.8 us against 18.2 us (3874 time
+    points against 4993): tt at -40 and 125 C took 1574 CPU seconds for the pair against 1396 s for
+    -40 C alone, and read -0.0809 C at -40 C as before. That timing was taken back after the CI run
+    below.
+  - Each filler of the routed logic holds a floating poly strip, which extraction gives as a node of
+    its own with its coupling capacitors and a 1e15 Ohm resistor. The routed block had 544. A supply
+    run on a copy of its CI folder took 245 s, 201 s with the strips tied to vss and 186 s with every
+    coupling capacitor of the logic also lumped to ground, all three 16.864 uA. The flow placed the
+    widest fillers first (sg13g2_fill_8, then 4, 2, 1): 200 strips, the same cell netlist, 9.33 ns of
+    setup slack, no route violation, and the macro passed DRC, LVS and LEF with it. It was taken back
+    after the CI run below.
+  - `make signoff` runs the four block configurations at nice 10, since their runs each take under a
+    minute of CPU and wait well within their time-outs.
+
+- The clean-clone CI run of 7e3c448 took 3991 s and failed: the sensor's reading at -40 C, at tt
+  and at slow_cold, stopped at 2.6 us, the first clock edge after the rotation's first state, with
+  a 6.25e-21 s timestep in the bias core's npn13G2 (x32), the L4 fault of the design review. The 27 C
+  readings and the 125 C readings passed, every other configuration ended SIGNOFF PASS, control_startup
+  took 38.4 wall minutes for its 12 points and wastro's startup rows 1.2 run-minutes in all (copies).
+  The same tt, -40 C reading had passed by hand on the routed block with 544 fillers, so the stop
+  follows small changes of the netlist and of the time steps before the edge. Backward Euler
+  (maxord = 1), the cure that the L4 table found and that the startup bench uses, was tried on all six
+  sensor points with the 200 strips: the fast_hot reading at 27 C stopped at 2.6 us with the same
+  fault, and the tt and slow_cold readings ran more slowly than with gear. With gear and the 544
+  fillers back (the routed block equal to that of the CI run of 35b68f8 in DEF, netlist and layout)
+  and the new timing, the six points ran again by hand, and the slow_cold reading at -40 C stopped at
+  2.6 us with the same fault. The stop follows the timing of the first states after reset, so the
+  sensor keeps its clock and reset of the CI run of 35b68f8 (first state at 5 us, stop at 18.2 us),
+  with which all six points passed there; its decks differ from those only by the header's .temp
+  line, which gives the same output.
+- In that run the DRC of each block configuration took 13 to 14 minutes at the start, eight KLayout
+  threads each beside the model runs, and the sensor rows started 42.5 minutes in. `make signoff` now
+  starts wastro and wastro_control (all 12 start-up points at once, -j 12) first, and the macro's and
+  the four blocks' configurations when wastro_control has ended, at nice 10, where the sensor's three
+  readings in a row leave cores idle.
+
+- Tried on the model bench and not kept. A model run has 17 cold operating points (the code sweep,
+  10 fit sweeps, 6 agreement sweeps) of about 450 Newton iterations each, and every fit sweep falls
+  back to gmin stepping once more on its first step up from -40 C. Any step from, into or below -30 C
+  fails over to gmin stepping, 1 K from -40 C too, while -30 to -29 C continues in 33 iterations.
+  The first two points of one sweep took 996 iterations as they stand; without noopiter the sweep
+  took as long; nodesets of all 409 top-level nodes at the -40 C solution gave 738; gminfactor 2, 3,
+  5, 30, 100 and 1000 gave 671, 786, 1058, 1275, 1527 and 1476; gminsteps 0, 5 and 10 (source or
+  classic gmin stepping) over 4700. Sweeping from 27 or -29 C upward needs one fallback less, but the
+  -40 C point then costs its own cold start. gminfactor = 2 was not tried on the whole bench.
 
 Crossing runs
 -------------

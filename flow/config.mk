@@ -42,9 +42,7 @@ export TNS_END_PERCENT = 100
 
 # ROUTING AND FILL
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
-# Each filler carries one floating poly strip, which extraction gives as a node of its own that every
-# whole-circuit transient solves. The widest fillers that fit come first, so that the gaps hold few strips.
-export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill.tcl
 
 # REPORTS

@@ -226,6 +226,11 @@ make test                                # unit tests, then signoff run on every
 
 `bash .ci/run` does all of this in a clean clone, installs make, rsync and python3-venv from
 Debian where they are missing, prints signoff/pending and the wall time of each bench.
+`make signoff` runs the configurations side by side and lets a deck that two runs simulate alike
+be simulated once: the start-up points, which the startup row of wastro and the control_startup row
+of wastro_control both judge on the same extracted macro, and the sensor's two trim readings at
+27 C, which both reading temperatures of a corner take (benches/simulate.py, run_shared). A
+configuration run alone simulates every deck itself.
 
 Other targets: `make` builds the xschem netlists, the routed logic (the OpenROAD flow into
 build/flow/) and its transistor netlist, the model's reading constants, the layouts of the eight
@@ -250,7 +255,7 @@ Python in $PYTHON_EXE (default /opt/eda/bin/python3).
 | spice/ | the hand-written top level and the generated reading constants |
 | rtl/ | DEM sequencer, trim decoder and the real-number model |
 | flow/ | OpenROAD flow settings and constraints of the logic |
-| benches/ | ngspice testbenches and the command benches' Python (sensor, start-up settling, model, logic, flow), and benches/crossings/ for the crossing runs |
+| benches/ | ngspice testbenches and the command benches' Python (sensor, start-up and its settling, model, logic, flow, the shared runs), and benches/crossings/ for the crossing runs |
 | layout/ | KLayout scripts of the drawn leaves (array, bias loop, trim DAC, chopper, level shifter and vddd detector) and of the assembled macro, and the Magic script of its LEF abstract |
 | wastro/ | the product package: reading, constants and the trim script |
 | scripts/ | the logic netlist writer, the wire-load comparison, the constants fit, the datasheet plots, the CI wall-time table |
