@@ -155,10 +155,11 @@ and left the reading up to 0.14 °C off at 27 °C, so production takes the secon
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit 6111b5e (``signoff run`` on every configuration
-in signoff/, signoff's spec/values.csv), unless a row names another run. The source column says
-what was simulated: X for transistors with every analog leaf extracted from its layout
-(capacitance only) and the logic as its synthesised netlist, S for schematics only (crossing runs
+The figures below come from the clean-clone CI run of commit 5a29bcf (``signoff run`` on every
+configuration in signoff/, signoff's spec/values.csv and the benches' logs), unless a row names
+another run. The source column says what was simulated: X for transistors with every analog leaf
+extracted from its layout (capacitance only) and, in the whole-circuit benches, the routed logic
+extracted from its layout, S for schematics only (crossing runs
 made before the leaves were drawn), M for the real-number model fitted to
 transistor operating points of the same corner and sample, and flow for OpenROAD's own timing of
 the routed logic at its slow and fast Liberty corners. Min and max are taken over the three corners
@@ -201,7 +202,7 @@ dvbe_static_mv that the dem_op bench prints for the same 30 samples.
      - 20 mismatch samples at each corner
      - 
      - 0.32
-     - 0.48
+     - 0.49
      - °C
      - M
    * - inaccuracy after trim, worst over -40 to 125 °C
@@ -221,21 +222,21 @@ dvbe_static_mv that the dem_op bench prints for the same 30 samples.
    * - temperature error after trim, whole circuit
      - -40 and 125 °C, no mismatch
      - -0.22
-     - -0.081, +0.025
+     - -0.081, +0.024
      - +0.17
      - °C
-     - X, logic S
+     - X
    * - model against transistors, trimmed reading
      - -25 and 100 °C, 20 samples at each corner
      - 
-     - 0.020
-     - 0.056
+     - 0.034
+     - 0.11
      - °C
      - M, X
    * - trim range margin
      - codes to spare at the nearer end, 20 samples at each corner
-     - 90
-     - 137
+     - 89
+     - 136
      - 
      - codes
      - M
@@ -277,24 +278,24 @@ dvbe_static_mv that the dem_op bench prints for the same 30 samples.
    * - start-up, dVBE within 1 % after vdda reaches 3.0 V
      - -40 and 125 °C, 1 us and 100 us ramps
      - 0
-     - 5.81
-     - 6.43
+     - 5.80
+     - 6.39
      - us
-     - X, logic S
+     - X
    * - vdda supply current
      - code 256, sequencer stepping one state per 2 us
      - 
-     - 16.6
+     - 16.9
      - 
      - uA
-     - X, logic S
+     - X
    * - vddd supply current
      - clk at 0.5 MHz, one state per 2 us
      - 
-     - 0.30
+     - 0.50
      - 
      - uA
-     - X, logic S
+     - X
    * - vddd supply current
      - clk at 50 MHz, one state per 2 us
      - 
@@ -304,58 +305,58 @@ dvbe_static_mv that the dem_op bench prints for the same 30 samples.
      - S, R1 crossing run
    * - vbe noise, rms, 1 Hz to 10 MHz
      - 2 pF, noisiest DEM state, -40, 27 and 125 °C
-     - 37.7
-     - 44.4
-     - 52.9
+     - 40.0
+     - 46.7
+     - 55.3
      - uV
      - X
    * - dVBE noise, rms, 1 Hz to 10 MHz
      - 2 pF, noisiest DEM state, -40, 27 and 125 °C
-     - 39.5
-     - 45.9
-     - 54.3
+     - 39.8
+     - 46.3
+     - 54.9
      - uV
      - X
    * - temperature noise of one six-state reading, rms
      - -40, 27 and 125 °C
-     - 92
-     - 108
-     - 115
+     - 97
+     - 111
+     - 117
      - m°C
      - X
    * - rotations for 0.005 °C (3 sigma) of trim-reading noise
      - 27 °C; the trim procedure uses 16,384
-     - 11,033
-     - 11,702
-     - 12,357
+     - 11,327
+     - 11,990
+     - 12,639
      - 
      - X
    * - vdda rejection at vbe
      - 1 kHz
-     - 88.4
-     - 89.6
-     - 90.8
+     - 86.1
+     - 87.4
+     - 88.8
      - dB
      - X
    * - vdda rejection at vbe, lowest
      - 1 kHz to 100 MHz
-     - 34.8
-     - 35.3
-     - 35.8
+     - 37.3
+     - 37.5
+     - 37.7
      - dB
      - X
    * - vdda rejection at dVBE
      - 1 kHz
-     - 109.7
-     - 110.9
-     - 112.4
+     - 108.7
+     - 110.1
+     - 111.6
      - dB
      - X
    * - vdda rejection at dVBE, lowest
      - 1 kHz to 100 MHz
-     - 39.4
-     - 40.4
-     - 41.8
+     - 43.5
+     - 44.5
+     - 46.0
      - dB
      - X
    * - line sensitivity of the reading
@@ -392,20 +393,20 @@ Noise and supply rejection
 
 The noise bench runs .noise of vbe, dVBE and the reading in each of the six DEM states with the
 ADC's 2 pF on both outputs. Most of the output noise is the thermal and shot noise of each side
-band-limited by the 2 pF, close to kT/2C on each output. At tt and 27 °C the rsil and rppd strips
-give 14.7 uV of the 44.4 uV on vbe, the bias loop 15 uV and the DAC 19 uV, both of which move all
+band-limited by the 2 pF, close to kT/2C on each output. At tt and 27 °C (noise bench, CI run of
+6111b5e) the rsil and rppd strips gave 14.7 uV of the 44.4 uV on vbe, the bias loop 15 uV and the DAC 19 uV, both of which move all
 six units together and so reach dVBE only as 1 and 8 uV. The flicker of the unit sources, the
 npn13G2 and the side resistors (3 uV on dVBE) is cancelled by the six-state mean to first order,
 as unit and side mismatch are.
 
-One six-state reading carries 92 to 115 m°C rms of noise. Its white part falls with the number of
+One six-state reading carries 97 to 117 m°C rms of noise (CI run of 5a29bcf). Its white part falls with the number of
 rotations averaged, and the flicker of the loop, op-amp and DAC reference (2.5 to 6.0 m°C rms from 1 Hz)
 does not. A production trim that averages 16,384 rotations (197 ms) holds 3 sigma of its reading's
 noise under 0.005 °C at every corner. A reading used in the system sees the same noise, averaged
 over as many rotations as the system takes.
 
-Supply rejection is above 88 dB at 1 kHz on both outputs and falls to its lowest, 35 dB on vbe and
-39 dB on dVBE, between 1 and 10 MHz. Supply ripple in that band aliases into the ADC's samples, so
+Supply rejection is above 86 dB at 1 kHz on both outputs and falls to its lowest, 37 dB on vbe and
+43 dB on dVBE, between 1 and 10 MHz (CI run of 5a29bcf). Supply ripple in that band aliases into the ADC's samples, so
 vdda should be filtered there. Over 3.0 to 3.6 V the reading moves by 0.54 m°C at tt.
 
 Plots

@@ -505,6 +505,23 @@ in every whole-circuit bench, which made one supply run 6 min 47 s against 4 min
   starts wastro and wastro_control (all 12 start-up points at once, -j 12) first, and the macro's and
   the four blocks' configurations when wastro_control has ended, at nice 10, where the sensor's three
   readings in a row leave cores idle.
+- The clean-clone CI run of 5a29bcf ended SIGNOFF PASS on all seven configurations with the five
+  faults caught, in 4214 s: 70 minutes, against 5122 s for 35b68f8, still over the 60 minutes that
+  the project allows itself and the 45 it aims at. Its timeline (run folders' times from the start):
+  build and unit tests 2 minutes; wastro_control's 12 start-up points ended at 32.6 minutes and
+  wastro's startup rows then copied them (0.1 run-minutes in all); the block and macro configurations
+  ran from 32.6 to 48 minutes; wastro's model runs went from 6 to 43 minutes, and the sensor rows
+  started at 43.6 minutes and ended at 67.9 (three readings of 7.5 to 8 minutes in a row); the faults
+  took the rest. Per bench (wall minutes): model 52.7, control_startup 30.6, sensor 24.5, trim27 12.4,
+  macro_supply 11.0, chopper_op 9.7, noise 8.3, dac_trim 7.3, dem_op 6.0.
+- What bounds it: signoff starts wastro's runs in the order of its locked rows, so the 39 dem_op runs,
+  the 60 model runs (about 1.9 CPU minutes each) and the start-up points (about 90 CPU minutes, now
+  once for both configurations) must have run before the sensor rows start, and each sensor run then
+  needs three whole-macro transients in a row, about 22 minutes. With 8 cores that is 28 minutes of
+  CPU before the sensor at the least, and 43.6 in this run, where 20 processes shared the cores. A CI
+  within 45 minutes needs the model runs or the sensor's readings to cost much less: the model's cold
+  operating points and its fallback below -30 C (above), and a sensor timing that does not meet the
+  L4 fault at its first state changes. Neither was found in this step.
 
 - Tried on the model bench and not kept. A model run has 17 cold operating points (the code sweep,
   10 fit sweeps, 6 agreement sweeps) of about 450 Newton iterations each, and every fit sweep falls

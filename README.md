@@ -99,35 +99,33 @@ benches/flow.py). The datasheet is doc/datasheet.rst.
 ## Results
 
 Every analog leaf is drawn: the array with the bipolar core, the bias loop (op-amp, bias core,
-start-up), the trim DAC, the chopper, the level shifter and the vddd detector. Every bench
-simulates their extracted netlists (capacitance only). The table below is from the landing before
-the macro was assembled, when the logic was still its synthesised netlist, so the rows whose benches
-hold the logic (startup, supply_current, main_typical, main_corners) were met on the schematic of
-the logic. Since then the benches simulate the extracted routed logic, and the macro's own row,
-macro_supply_current, is 16.78 uA on the whole extracted macro (clean-clone CI run of 1d39878, in
-which the wastro and wastro_control configurations failed on run time-outs; see the design notes).
-Estimated wire loads stand for the runs between blocks. The figures below come from the CI run of
-a clean clone at commit 6111b5e (`signoff run` on the six configurations side by side, 2419 s on 8
-cores with an empty HOME and only the system's folders on PATH), which ended SIGNOFF PASS on
-wastro.toml, wastro_array.toml, wastro_loop.toml, wastro_dac.toml, wastro_chopper.toml and
-wastro_control.toml. The datasheet (doc/datasheet.rst) gives them with min, typical and max.
+start-up), the trim DAC, the chopper, the level shifter and the vddd detector, and the macro is
+assembled with the routed logic. Every bench simulates the leaves' extracted netlists (capacitance
+only); the whole-circuit benches (startup, control_startup, supply_current, main_typical,
+main_corners) also the extracted routed logic, and macro_supply_current the whole extracted macro.
+The wire loads between blocks in spice/wastro.spice are set from the extracted macro. The figures
+below come from the CI run of a clean clone at commit 5a29bcf (`.ci/run`: `signoff run` on the seven
+configurations, 4214 s on 8 cores with an empty HOME and only the system's folders on PATH), which
+ended SIGNOFF PASS on every configuration with its five planted faults caught. That CI time is over
+the 60 minutes that the project allows itself; the design notes ("CI time with the macro") give
+what bounds it. The datasheet (doc/datasheet.rst) gives the figures with min, typical and max.
 
 | row | limit | figure | where | from |
 | --- | --- | --- | --- | --- |
 | dvbe_sigma | 0.2 % or less | 0.112 % (a single static state: 3.4 %) | tt, 30 mismatch samples | extracted |
 | dvbe_error | within 0.5 % | -0.35 to +0.21 % | 3 corners at -40, 27 and 125 C | extracted |
-| inaccuracy | within 2.0 C | 0.48 C worst (tt 0.32 C) | 3 corners, 20 mismatch samples each, -40 to 125 C in 1 C steps | model |
-| inaccuracy_stretch | within 1.0 C | 0.48 C | as inaccuracy | model |
+| inaccuracy | within 2.0 C | 0.49 C worst (tt 0.32 C) | 3 corners, 20 mismatch samples each, -40 to 125 C in 1 C steps | model |
+| inaccuracy_stretch | within 1.0 C | 0.49 C | as inaccuracy | model |
 | phase_margin | 55 deg or more | 83.8 to 85.0 deg, crossover 0.54 to 0.70 MHz | 3 corners at -40, 27 and 125 C | extracted |
-| startup | 20 us or less | 0 to 6.43 us | 3 corners, -40 and 125 C, 1 and 100 us ramps | extracted, logic schematic |
-| supply_current | 25 uA or less | 16.6 uA (vddd 0.30 uA with one state per 2 us; 7.76 uA at 50 MHz in the R1 crossing run on the schematic) | tt, code 256 | extracted, logic schematic |
+| startup | 20 us or less | 0 to 6.39 us | 3 corners, -40 and 125 C, 1 and 100 us ramps | extracted, routed logic |
+| supply_current | 25 uA or less | 16.9 uA (vddd 0.50 uA with one state per 2 us; 7.76 uA at 50 MHz in the R1 crossing run on the schematic) | tt, code 256 | extracted, routed logic |
 | trim_step | 0.1 C or less | 0.053 to 0.066 C | 3 corners at 27 C, 10 samples each | extracted |
-| trim_range | 1 code or more | 90 codes (tt 137) | 3 corners, 20 mismatch samples each | model |
-| main_typical | within 2 C | -0.081 and +0.025 C | tt, -40 and 125 C | extracted, logic schematic |
-| main_corners | within 2 C | -0.22 to +0.17 C | 3 corners, -40 and 125 C | extracted, logic schematic |
-| model_agreement | 0.2 C or less | 0.056 C worst (tt 0.020 C) | 3 corners, 20 mismatch samples each, -25 and 100 C (outside the fit) | model against extracted transistors of the same sample |
+| trim_range | 1 code or more | 89 codes (tt 136) | 3 corners, 20 mismatch samples each | model |
+| main_typical | within 2 C | -0.081 and +0.024 C | tt, -40 and 125 C | extracted, routed logic |
+| main_corners | within 2 C | -0.22 to +0.17 C | 3 corners, -40 and 125 C | extracted, routed logic |
+| model_agreement | 0.2 C or less | 0.11 C worst (tt 0.034 C) | 3 corners, 20 mismatch samples each, -25 and 100 C (outside the fit) | model against extracted transistors of the same sample |
 | logic_bench | 0 failures | 0 | RTL around the model | Icarus |
-| logic_reset | 0 unknown outputs | 0 | synthesised netlist on the kit's cell models | Icarus |
+| logic_reset | 0 unknown outputs | 0 | routed netlist on the kit's cell models | Icarus |
 | flow_setup_slack, flow_hold_slack | 0 ns or more | 9.33 ns, 0.109 ns | routed logic, slow and fast corners | OpenROAD flow |
 | flow_derate, flow_clock_period | 5 % or more, 20 ns or less | 5 %, 20 ns | | OpenROAD flow |
 | flow_route_violations | 0 | 0 | | OpenROAD flow |
@@ -135,15 +133,16 @@ wastro_control.toml. The datasheet (doc/datasheet.rst) gives them with min, typi
 | loop_phase_margin | 55 deg or more | 83.8 to 85.0 deg | 3 corners at -40, 27 and 125 C, loop alone | extracted loop |
 | dac_trim_step | 0.1 C or less | 0.056 to 0.065 C | tt at 27 C, 10 samples, the other leaves schematic | extracted DAC |
 | chopper_dvbe_error | within 0.5 % | -0.35 to +0.21 % | 3 corners at -40, 27 and 125 C, the other leaves schematic | extracted chopper |
-| control_startup | 20 us or less | 0 to 10.4 us | 3 corners, -40 and 125 C, 1 and 100 us ramps, the other leaves schematic | extracted shifter and detector |
+| control_startup | 20 us or less | 0 to 6.39 us | 3 corners, -40 and 125 C, 1 and 100 us ramps, the startup bench's runs | extracted, routed logic |
+| macro_supply_current | 25 uA or less | 16.78 uA | tt, code 256, supply deck on the whole macro | extracted macro |
 | trim_residual (own row) | within 0.045 C | -0.017 to +0.017 C (one reading: up to 0.24 C) | 3 corners at 27 C, 10 samples each | extracted |
 | trim_range_nominal (own row) | 1 code or more | 172 codes | tt, no mismatch | model |
-| vbe_noise (own row) | 60 uV or less | 37.7 to 52.9 uV rms, 1 Hz to 10 MHz | 3 corners at -40, 27 and 125 C, noisiest DEM state, 2 pF | extracted |
-| dvbe_noise (own row) | 60 uV or less | 39.5 to 54.3 uV rms, 1 Hz to 10 MHz | as vbe_noise | extracted |
-| reading_noise (own row) | 150 mC or less | 92 to 115 mC rms a six-state reading | as vbe_noise | extracted |
-| trim_rotations (own row) | 16,384 or fewer | 11,033 to 12,357 | 3 corners at 27 C | extracted |
-| psrr_vbe (own row) | 30 dB or more | 34.8 to 35.8 dB (88.4 to 90.8 dB at 1 kHz) | 3 corners at 27 C, 1 kHz to 100 MHz, state 0 | extracted |
-| psrr_dvbe (own row) | 35 dB or more | 39.4 to 41.8 dB (109.7 to 112.4 dB at 1 kHz) | as psrr_vbe | extracted |
+| vbe_noise (own row) | 60 uV or less | 40.0 to 55.3 uV rms, 1 Hz to 10 MHz | 3 corners at -40, 27 and 125 C, noisiest DEM state, 2 pF | extracted |
+| dvbe_noise (own row) | 60 uV or less | 39.8 to 54.9 uV rms, 1 Hz to 10 MHz | as vbe_noise | extracted |
+| reading_noise (own row) | 150 mC or less | 97 to 117 mC rms a six-state reading | as vbe_noise | extracted |
+| trim_rotations (own row) | 16,384 or fewer | 11,327 to 12,639 | 3 corners at 27 C | extracted |
+| psrr_vbe (own row) | 30 dB or more | 37.3 to 37.7 dB (86.1 to 88.8 dB at 1 kHz) | 3 corners at 27 C, 1 kHz to 100 MHz, state 0 | extracted |
+| psrr_dvbe (own row) | 35 dB or more | 43.5 to 46.0 dB (108.7 to 111.6 dB at 1 kHz) | as psrr_vbe | extracted |
 | line_sensitivity (own row) | 0.01 C/V or less | 0.0009 C/V (0.54 mC from 3.0 to 3.6 V) | tt at 27 C, code 175 | extracted |
 
 The 200-sample model records (`make model-samples-CORNER`, doc/records/) ran on the circuit
@@ -151,13 +150,14 @@ before the DAC and the chopper were drawn (after the CI run of commit f6f5c07), 
 again: all 603 runs finished, with a worst inaccuracy of 0.32 C at tt, 0.42 C at slow_cold and
 0.52 C at fast_hot, and 89 codes of trim margin at the least.
 
-Every drawn leaf passes the kit's DRC with no error and matches its schematic in LVS. Four planted
-faults are caught in CI: the chopper's x and xm taps exchanged in wastro_analog (dvbe_error), one
-npn13G2 of side X strapped to side Y in the array script (lvs), the DAC's seg and segb lines
-exchanged in wastro_analog (trim_range_nominal) and the side register of the sequencer a clock late
-(logic_bench). The chopper fault raised dVBE by 13.5 to 23.3 %, the DAC fault left the part
-needing code -92 and the sequencer fault gave 136 failures. The sensor bench also prints the
-whole-rotation mean of dVBE beside the settled one. It lies 0.7 to 1.4 % lower, from the settling
+Every drawn leaf and the assembled macro pass the kit's DRC with no error and match their
+schematics in LVS. Five planted faults are caught in CI: the chopper's x and xm taps exchanged in
+wastro_analog (dvbe_error), one npn13G2 of side X strapped to side Y in the array script (lvs), the
+DAC's seg and segb lines exchanged in wastro_analog (trim_range_nominal), the side register of the
+sequencer a clock late (logic_bench) and the chopper's two gate straps exchanged in the macro script
+(lvs). In the CI run of 6111b5e the chopper fault raised dVBE by 13.5 to 23.3 %, the DAC fault left
+the part needing code -92 and the sequencer fault gave 136 failures. The sensor bench also prints the
+whole-rotation mean of dVBE beside the settled one. It lies 0.8 to 1.3 % lower (CI run of 5a29bcf), from the settling
 after each state change, which is why the reading uses the settled states. The crossing
 runs outside CI (passives against transistors, fast and hot at low supply, the 50 MHz clock, power
 sequencing, the level shifter, the ground step, self-heating and the supply dip) are tabulated in
