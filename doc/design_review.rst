@@ -104,7 +104,10 @@ the row says so.
        took 26 minutes on 8 cores, with startup the longest bench. The CI run of a clean clone at
        commit 8b0886f took 29 minutes, and at commit 9015f2c, with both drawn blocks, their
        configurations and the two faults, 16 minutes (startup 10.3, sensor 7.7, trim27 4.1 wall
-       minutes).
+       minutes). With the extracted routed logic and the macro: 5122 s at 35b68f8 and 4214 s at
+       5a29bcf, over the 60 minutes allowed; the start-up points and the sensor's 27 C readings are
+       now simulated once, and the model runs and the sensor's three readings in a row bound the time
+       (design notes, CI time with the macro). Open.
    * - R12
      - With NF = 1.018 and TNF = 1.5e-4/K an ideal npn13G2 pair reads +0.78 %, +1.8 % and +3.3 % above
        (kT/q) ln 5 at -40, 27 and 125 C, beyond the +-0.5 % of dvbe_error.
@@ -317,6 +320,6 @@ the row says so.
        transistor netlist is written from its 6_final.v, wastro_logic has the routed GDS as its
        layout in signoff/wastro.toml, the reset test reads the same 6_final.v, and the macro script
        reads the routed GDS.
-     - clean-clone CI of commit 1d39878: whole-circuit benches on the extracted routed logic, macro
-       lvs match; the flow bench's run and the build run gave byte-equal 6_final.v (design notes,
+     - clean-clone CI of commits 1d39878 and 5a29bcf (SIGNOFF PASS on every configuration at
+       5a29bcf): whole-circuit benches on the extracted routed logic, macro lvs match; the flow bench's run and the build run gave byte-equal 6_final.v (design notes,
        Logic and flow).
