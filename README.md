@@ -226,8 +226,9 @@ make test                                # unit tests, then signoff run on every
 
 `bash .ci/run` does all of this in a clean clone, installs make, rsync and python3-venv from
 Debian where they are missing, prints signoff/pending and the wall time of each bench.
-`make signoff` runs the configurations side by side and lets a deck that two runs simulate alike
-be simulated once: the start-up points, which the startup row of wastro and the control_startup row
+`make signoff` runs wastro and wastro_control side by side, then the macro's and the four blocks'
+configurations (at nice 10) once wastro_control has ended, and lets a deck that two runs simulate
+alike be simulated once: the start-up points, which the startup row of wastro and the control_startup row
 of wastro_control both judge on the same extracted macro, and the sensor's two trim readings at
 27 C, which both reading temperatures of a corner take (benches/simulate.py, run_shared). A
 configuration run alone simulates every deck itself.
