@@ -46,13 +46,11 @@ def main(argv=None):
         _, where = simulate.run_shared(deck(folder, arguments.ramp), folder, "startup", OUTPUTS)
         if where != folder:
             print(f"startup: the run was simulated in {where}", file=sys.stderr)
-        settle_time, start = settle.judge(folder, settle.seconds(arguments.ramp), corner["vdd"])
     except (OSError, ValueError, simulate.SimulationError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    print(f"start_us = {start * 1e6:.4f}")
-    print(f"settle_us = {settle_time * 1e6:.4f}")
-    return 0
+    # the deck bench's post step judges the run and prints its figures
+    return settle.main(["--dir", str(folder), "--ramp", arguments.ramp, "--vdd", str(corner["vdd"])])
 
 
 if __name__ == "__main__":
