@@ -111,8 +111,10 @@ glitch reaches the array, and the chopper moves with the units. rst_n clears the
 at once. The sequencer restarts two clk edges after rst_n is released, behind a two-stage reset
 synchroniser.
 
-The source impedance of vbe is NF kT/(q I), 21 to 55 kOhm over corners and codes, so a state
-settles to 10 ppm in 0.6 to 1.5 us into the 2 pF sampling capacitor. A state must last 2 us or more.
+The source impedance of vbe is NF kT/(q I), 21 to 55 kOhm over corners and codes. After a state
+change, vbe and dVBE recover over several microseconds in the drawn macro because the sx line
+couples into vbp, so a state is not settled when it is sampled. Take the trim readings and later
+readings with the same state length and hold instant. A state must last 2 us or more.
 
 ADC sampling
 ------------
@@ -120,9 +122,10 @@ ADC sampling
 The ADC converts vbe - vss_sense and vbe5 - vbe. Its sampling capacitors must track both outputs
 from the start of each state and hold in the last 0.5 us of the state. A capacitor that is
 connected only in that window starts discharged and reads several mV low, because it charges
-through the 21 to 55 kOhm source. The reading is the mean of the six settled states of one
+through the 21 to 55 kOhm source. The reading is the mean of the six states of one
 rotation. The whole-rotation mean of dVBE, averaged over the transients after each state change,
-lies 0.6 to 1.1 % lower than the settled mean in the sensor bench, so it must not be used.
+lies 0.6 to 1.1 % lower than the mean of the held samples in the sensor bench, so it must not be
+used.
 
 The ADC forms mu with alpha and maps it with the second-order map, both product constants fitted
 at the typical corner and code 175 by scripts/fit_constants.py (wastro/constants.py):
@@ -290,19 +293,12 @@ dvbe_static_mv that the dem_op bench prints for the same 30 samples.
      - uA
      - X
    * - vddd supply current
-     - clk at 0.5 MHz, one state per 2 us
+     - clk at 0.5 MHz, one state per 2 us; rises with the clk rate
      - 
      - 0.50
      - 
      - uA
      - X
-   * - vddd supply current
-     - clk at 50 MHz, one state per 2 us
-     - 
-     - 7.76
-     - 
-     - uA
-     - S, R1 crossing run
    * - vbe noise, rms, 1 Hz to 10 MHz
      - 2 pF, noisiest DEM state, -40, 27 and 125 °C
      - 40.0

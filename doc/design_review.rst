@@ -25,17 +25,16 @@ the row says so.
        2 us or more, and clk stays at 50 MHz.
      - supply bench (sequencer stepping one state per 2 us, clock at 0.5 MHz). R1 crossing run
        (crossings-clock) at slow_cold, two states at 50 MHz with step strobes against one state per
-       2 us: settled dVBE agrees to 0.00000 % (limit 0.02 %), vddd draws 7.76 uA at 50 MHz
-       (schematic).
+       2 us: settled dVBE agrees to 0.00000 % (limit 0.02 %) (schematic).
    * - R2
      - A reading averaged over the whole rotation picks up the charge moved at each state change and
        the skew between chopper and unit switches, which differs by corner and escapes the trim.
      - high
-     - The reading is the mean of the six settled states, sampled in the last 0.5 us of each.
+     - The reading is the mean of the six states, sampled in the last 0.5 us of each.
        unit_x and side_x leave registers on the same clock edge.
      - sensor bench prints rotation_vs_settled_pct beside error_c at every corner. The signoff run
-       at commit 3d71013 shows the whole-rotation mean 0.57 to 1.09 % below the settled one, mostly
-       the settling after each state change, so the two never agree to 0.02 %.
+       at commit 3d71013 shows the whole-rotation mean 0.57 to 1.09 % below the mean of the held
+       samples, mostly the recovery after each state change, so the two never agree to 0.02 %.
    * - R3
      - A supply that ends at exactly 3.0 V behind any resistance never crosses 3.0 V, so a settle
        time taken from that crossing is void at slow_cold.
@@ -191,12 +190,19 @@ the row says so.
        imports gain() from wastro.trim and the Boltzmann constant from wastro.reading.
      - the move itself (the unit tests and every command bench in CI import from the new places).
    * - L6
-     - The supply row's vddd figure is taken with a 0.5 MHz clock, and the vddd current at the 50 MHz
-       clock was not stated.
+     - The supply row's vddd figure is taken with a 0.5 MHz clock, and the vddd current rises with
+       the clk rate.
      - low
-     - The datasheet gives the vddd current at 50 MHz from the R1 crossing run (7.76 uA, schematic)
-       beside the supply row's figure at one state per 2 us.
-     - R1 crossing run; datasheet, Electrical characteristics.
+     - The datasheet says beside the 0.5 MHz figure that the vddd current rises with the clk
+       rate. No figure at 50 MHz is given until one comes from a run on the extracted macro
+       with the routed logic.
+     - datasheet, Electrical characteristics.
+   * - L7
+     - State settling and vddd current at 50 MHz were stated from a hand calculation and a schematic
+       run; the drawn macro's sx-to-vbp coupling slows recovery.
+     - low
+     - Both statements withdrawn.
+     - none: documents only.
    * - P1
      - A circuit fault planted in a drawn leaf's schematic changes nothing once the leaf is simulated
        from its layout.

@@ -24,7 +24,7 @@ def predicted(vbe, dvbe, code_read, code):
 
 
 def code_for(vbe, dvbe, code_read=None):
-    """The trim code for one settled reading (six-state means of vbe and vbe5 - vbe) at 27 C."""
+    """The trim code for one reading (six-state means of vbe and vbe5 - vbe) at 27 C."""
     code_read = constants.CODE_READ if code_read is None else code_read
     reading.mu(vbe, dvbe)  # rejects a garbled reading
     return int(round(solve(vbe, dvbe, code_read, -0.5, CODES - 0.5)))

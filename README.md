@@ -58,7 +58,7 @@ it reads several mV low.
 | 4 | X | 4 | 010000 | 1 |
 | 5 | Y | 5 | 011111 | 0 |
 
-The reading is the mean of the six settled states, each sampled in its last 0.5 us.
+The reading is the mean of the six states, each sampled in its last 0.5 us.
 
 ## Trim
 
@@ -118,7 +118,7 @@ what bounds it. The datasheet (doc/datasheet.rst) gives the figures with min, ty
 | inaccuracy_stretch | within 1.0 C | 0.49 C | as inaccuracy | model |
 | phase_margin | 55 deg or more | 83.8 to 85.0 deg, crossover 0.54 to 0.70 MHz | 3 corners at -40, 27 and 125 C | extracted |
 | startup | 20 us or less | 0 to 6.39 us | 3 corners, -40 and 125 C, 1 and 100 us ramps | extracted, routed logic |
-| supply_current | 25 uA or less | 16.9 uA (vddd 0.50 uA with one state per 2 us; 7.76 uA at 50 MHz in the R1 crossing run on the schematic) | tt, code 256 | extracted, routed logic |
+| supply_current | 25 uA or less | 16.9 uA (vddd 0.50 uA with one state per 2 us and clk at 0.5 MHz; the vddd current rises with the clk rate) | tt, code 256 | extracted, routed logic |
 | trim_step | 0.1 C or less | 0.053 to 0.066 C | 3 corners at 27 C, 10 samples each | extracted |
 | trim_range | 1 code or more | 89 codes (tt 136) | 3 corners, 20 mismatch samples each | model |
 | main_typical | within 2 C | -0.081 and +0.024 C | tt, -40 and 125 C | extracted, routed logic |
@@ -157,11 +157,11 @@ DAC's seg and segb lines exchanged in wastro_analog (trim_range_nominal), the si
 sequencer a clock late (logic_bench) and the chopper's two gate straps exchanged in the macro script
 (lvs). In the CI run of 6111b5e the chopper fault raised dVBE by 13.5 to 23.3 %, the DAC fault left
 the part needing code -92 and the sequencer fault gave 136 failures. The sensor bench also prints the
-whole-rotation mean of dVBE beside the settled one. It lies 0.8 to 1.3 % lower (CI run of 5a29bcf), from the settling
-after each state change, which is why the reading uses the settled states. The crossing
-runs outside CI (passives against transistors, fast and hot at low supply, the 50 MHz clock, power
-sequencing, the level shifter, the ground step, self-heating and the supply dip) are tabulated in
-the design notes.
+whole-rotation mean of dVBE beside the mean of the held samples. It lies 0.8 to 1.3 % lower (CI run
+of 5a29bcf), from the recovery after each state change, which is why the reading uses only the
+samples held in the last 0.5 us of each state. The crossing runs outside CI (passives against
+transistors, fast and hot at low supply, the 50 MHz clock, power sequencing, the level shifter, the
+ground step, self-heating and the supply dip) are tabulated in the design notes.
 
 ![unit array and bipolar core](doc/img/wastro_array.png)
 
