@@ -457,7 +457,7 @@ the routed logic into the macro, which passes DRC and LVS whole, standard cells 
 
 .. figure:: img/wastro_macro.png
 
-   The macro, 356.48 x 332.485 um. Logic at the top left with its pins on the top edge and the 20
+   The macro, 356.48 x 334.685 um. Logic at the top left with its pins on the top edge and the 20
    trim shifters in a row to its right; under the logic the vddd detector and the 7 DEM shifters,
    then the op-amp and the bias core down the left side; the trim DAC in the middle under the trim
    shifters; the chopper, array and start-up along the bottom edge. Metal4 straps run vertically
@@ -500,7 +500,7 @@ the routed logic into the macro, which passes DRC and LVS whole, standard cells 
 Integration
 -----------
 
-The macro is 356.48 x 332.485 um (0.119 mm2) with its origin at the lower left corner. ``make
+The macro is 356.48 x 334.685 um (0.119 mm2) with its origin at the lower left corner. ``make
 macro`` writes its GDS (build/gds/wastro.gds) and its LEF abstract (build/lef/wastro.lef, class
 BLOCK, made by Magic), which blocks every metal over the macro. Pins, from the abstract:
 

@@ -126,6 +126,18 @@ chopper_dvbe_error -0.35 to +0.21 %, control_startup 0 to 10.4 us.
 - Loop, extraction. The rppd body extracts as a floating net with 27 fF to vss, which signoff ties
   off. The rppd model carries the body capacitance already. The junction capacitance of the tail
   well (about 27 x 41 um) and of the bpcu well is not extracted. Both are common-mode or bias nodes.
+- Array and bias core, M1.e. The collector-to-base straps of every core npn13G2 stood 0.20 um from
+  the 0.7 um emitter Metal1 over its 1.56 um run, where a line wider than 0.3 um needs 0.22 um (32
+  places in the array, 36 in the bias core). With the collector and base bars the straps close a
+  Metal1 ring round the emitter, and the kit's KLayout deck, as signoff runs it, reported no error
+  there. The straps now start 0.6 um from the device's centre, 0.25 um from the emitter.
+- Op-amp, LU.b. The vbnc diode (w = 0.5 um, l = 40 um) had a ptap at each end of its 40.68 um of
+  Activ only, and 1.5 um of its middle lay more than 20 um from both. The kit's deck takes an
+  N+Activ shape as tied when any part of it is in reach, and passed it. A ptap strip now runs along
+  the device's whole length, as the ntap strips do along the long PMOS, which makes the op-amp 2.2
+  um taller (109.62 um) and the macro too. Both rules were checked on every leaf and on the macro
+  with a script run by hand outside the repository (M1.e with the run measured along the wide
+  part, LU.b as a Euclidean 20 um from ptap), which finds neither now.
 
 - DAC, floorplan. The 168 groups stand in 6 columns of 28, with a ptap strip between columns so
   that no point is more than 16.5 um from a tie. Each segment's four groups sit at mirrored places
@@ -392,14 +404,14 @@ own TopMetal2 stripes are carried over to them. The LEF abstract comes from Magi
   binary trim lines and the last segments 3 to 15 fF against 30 fF, vbu and vbuc 18 and 19 fF
   against 60 fF, vbe and vbe5 0.2 fF against 60 fF (the chopper sits on the bottom edge), and hold
   12 fF against 200 fF. vbp, vbpc, loop_a, loop_b and the four taps now run between blocks and had
-  no load. After the final floorplan every load, old and new, holds the figure extracted from it
-  (94 loads, from 0.2 fF on vbe to 80 fF on the unit line ux1), and the comparison finds none off.
+  no load. Every load, old and new, holds the figure extracted from the macro as now drawn (94
+  loads, from 0.2 fF on vbe to 81 fF on the unit line ux1), and the comparison finds none off.
 - Area. The first floorplan, with all 27 shifters in one row right of the logic, was 414 x 332.52
   um (0.138 mm2), 15 % over the 0.10 to 0.12 mm2 of the plan. The row set the width (logic, fan and
   27 shifters, 393 um). Moving the supply trunks over the DAC's right edge gave 399 um. The final
   floorplan puts the 7 DEM shifters beside the detector under the logic, where the left column had
   room, with their jog tracks in the detector's height, so the trim row is 20 shifters long and the
-  DAC moves left against the channel beside the op-amp: 356.48 x 332.485 um (0.119 mm2). The left
+  DAC moves left against the channel beside the op-amp: 356.48 x 334.685 um (0.119 mm2). The left
   column (logic, DEM row, op-amp and bias core) now sets the height. DRC and LVS passed on all
   three floorplans.
 - Layout fault. tests/faults/macro_chopper_gates_exchanged.patch exchanges the chopper's two gate

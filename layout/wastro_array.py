@@ -132,9 +132,10 @@ def draw_bipolar(d):
                 d.box("Metal1", cx - 0.35, cy - 1.1, cx + 0.35, cy - 0.7)
                 continue
             side = CORE[row][col - 1]
-            # diode connection: C to B on both sides of the emitter
-            d.box("Metal1", cx + 0.55, cy - 1.26, cx + 0.95, cy + 1.25)
-            d.box("Metal1", cx - 0.95, cy - 1.26, cx - 0.55, cy + 1.25)
+            # diode connection: C to B on both sides of the emitter, 0.25 from its M1 (M1.e: 0.22
+            # beside the 0.7 um emitter over its 1.56 um run)
+            d.box("Metal1", cx + 0.6, cy - 1.26, cx + 0.95, cy + 1.25)
+            d.box("Metal1", cx - 0.95, cy - 1.26, cx - 0.6, cy + 1.25)
             # collector riser to this side's M3 track
             lo, hi = X_TRACK if side == "X" else Y_TRACK
             d.box("Metal1", cx - 0.925, cy + 1.01, cx + 0.925, cy + hi)

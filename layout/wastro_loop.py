@@ -39,23 +39,24 @@ class Mos:
         self.bottom, self.top = (-2.82 if tap else -0.62), w + 0.65
         self.activ_top = w
         self.well = bulk
-        self.tap = tap
+        self.tie = (bulk or "vss") if tap else None   # net of the tie strip along the device
         self.feol = True
 
     def stubs(self):
         left, gate, right = self.nets
         stubs = [(left, 0.15, self.w - 0.1, "metal1"), (gate, self.l / 2 + 0.34, self.w + 0.4, "metal1"),
                  (right, self.l + 0.53, self.w - 0.1, "metal1")]
-        if self.tap:
-            stubs.append((self.well, -0.69, -1.9, "metal1"))
+        if self.tie:
+            stubs.append((self.tie, -0.69, -1.9, "metal1"))
         return stubs
 
     def draw(self, block, x, y):
         block.pcell(self.kind, {"w": um(self.w), "l": um(self.l), "ng": "1"}, x, y)
 
-        # well tie along a long device, so that every part of it is near a tie (LU.a)
-        if self.tap:
-            block.pcell("ntap1", {"w": um(self.width), "l": "1u"}, x, y - 2.2)
+        # tie along a long device, so that every part of it is near a tie: an ntap in the PMOS's
+        # well (LU.a), a ptap beside the NMOS (LU.b, 20 um from each part of N+Activ)
+        if self.tie:
+            block.pcell("ntap1" if self.well else "ptap1", {"w": um(self.width), "l": "1u"}, x, y - 2.2)
             block.box("metal1", x - 0.8, y - 2.0, x + 0.5, y - 1.4)
 
         # gate contacts above the channel
@@ -165,9 +166,10 @@ class NpnGrid:
                 cx, cy = cx + x, cy + y
                 block.pcell("npn13G2", {"Nx": 1}, cx, cy)
 
-                # collector to base on both sides of the emitter
-                block.box("metal1", cx - 0.925, cy - 1.26, cx - 0.55, cy + 1.25)
-                block.box("metal1", cx + 0.55, cy - 1.26, cx + 0.925, cy + 1.25)
+                # collector to base on both sides of the emitter, 0.25 from its M1 (M1.e: 0.22
+                # beside the 0.7 um emitter over its 1.56 um run)
+                block.box("metal1", cx - 0.925, cy - 1.26, cx - 0.6, cy + 1.25)
+                block.box("metal1", cx + 0.6, cy - 1.26, cx + 0.925, cy + 1.25)
                 net = self.role.get((column, row))
                 if net is None:
                     block.box("metal1", cx - 0.975, cy - 1.26, cx + 0.975, cy + 1.25)
@@ -325,8 +327,8 @@ def pmos(w, l, left, gate, right, bulk="vdda", tap=False):
     return Mos("pmosHV", w, l, left, gate, right, bulk, tap)
 
 
-def nmos(w, l, left, gate, right):
-    return Mos("nmosHV", w, l, left, gate, right)
+def nmos(w, l, left, gate, right, tap=False):
+    return Mos("nmosHV", w, l, left, gate, right, tap=tap)
 
 
 def bias(layout):
@@ -354,8 +356,8 @@ def opamp(layout):
          nmos(1, 16, "vbpc", "vbn", "vss"), Tap("ptap1", "vss"), nmos(1, 16, "bpls", "vbn", "vss"),
          Tap("ptap1", "vss")],
         [Tap("ptap1", "vss"), nmos(2, 2, "mirror", "vbnc", "foldl"), nmos(2, 2, "foldr", "vbnc", "out"),
-         nmos(1, 4, "vbpl", "vbnc", "bpls"), Tap("ptap1", "vss"), nmos(0.5, 40, "vbnc", "vbnc", "vss"),
-         Tap("ptap1", "vss")],
+         nmos(1, 4, "vbpl", "vbnc", "bpls"), Tap("ptap1", "vss"),
+         nmos(0.5, 40, "vbnc", "vbnc", "vss", tap=True), Tap("ptap1", "vss")],
         [Tap("ntap1", "vdda"), pmos(1, 8, "loadl", "mirror", "vdda"), pmos(1, 8, "vdda", "mirror", "loadr"),
          Tap("ntap1", "vdda"), pmos(3, 8, "tailp", "vbp", "vdda"), pmos(0.5, 8, "vbn", "vbp", "vdda"),
          Tap("ntap1", "vdda"), pmos(0.5, 8, "vbnc", "vbp", "vdda"), Tap("ntap1", "vdda"),

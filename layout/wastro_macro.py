@@ -241,7 +241,7 @@ def floorplan():
     height, and the DAC with the trunks over its right edge the width."""
     bias_y = 0.3 - 0.59                               # the bias core's box starts 0.59 above its origin
     opamp_y = bias_y + 92.295 + 1.0
-    band_y = opamp_y + 107.42 + 1.0                   # detector and DEM row
+    band_y = opamp_y + 109.62 + 1.0                   # detector and DEM row
     logic_y = band_y + DETECTOR_HEIGHT + DEM_TRACKS
     height = grid(logic_y + LOGIC_SIZE[1])
 

@@ -31,7 +31,7 @@ xrsense vss vss_sense vss rppd w=1e-6 l=3.6e-6 b=0
 * Each is the drawn macro's wiring on that net less what the leaves' own extractions hold
 * (scripts/wire_loads.py on the extracted macro), so the runs on extracted leaves see the macro's wires.
 xwire_vbp vbp vss cparasitic c=64.8f
-xwire_vbpc vbpc vss cparasitic c=45.4f
+xwire_vbpc vbpc vss cparasitic c=45.5f
 xwire_loop_a loop_a vss cparasitic c=5.5f
 xwire_loop_b loop_b vss cparasitic c=5.3f
 xwire_x x vss cparasitic c=13.0f
@@ -42,20 +42,20 @@ xwire_vbu vbu vss cparasitic c=17.9f
 xwire_vbuc vbuc vss cparasitic c=19.1f
 xwire_vbe vbe vss cparasitic c=0.2f
 xwire_vbe5 vbe5 vss cparasitic c=0.2f
-xwire_ux0 ux0 vss cparasitic c=76.2f
-xwire_ux1 ux1 vss cparasitic c=80.2f
-xwire_ux2 ux2 vss cparasitic c=75.4f
-xwire_ux3 ux3 vss cparasitic c=71.4f
-xwire_ux4 ux4 vss cparasitic c=67.4f
-xwire_ux5 ux5 vss cparasitic c=58.0f
-xwire_uxb0 uxb0 vss cparasitic c=49.2f
-xwire_uxb1 uxb1 vss cparasitic c=76.6f
-xwire_uxb2 uxb2 vss cparasitic c=72.5f
-xwire_uxb3 uxb3 vss cparasitic c=68.5f
-xwire_uxb4 uxb4 vss cparasitic c=64.5f
-xwire_uxb5 uxb5 vss cparasitic c=55.3f
-xwire_sx sx vss cparasitic c=50.1f
-xwire_sxb sxb vss cparasitic c=58.2f
+xwire_ux0 ux0 vss cparasitic c=77.0f
+xwire_ux1 ux1 vss cparasitic c=81.0f
+xwire_ux2 ux2 vss cparasitic c=76.1f
+xwire_ux3 ux3 vss cparasitic c=72.1f
+xwire_ux4 ux4 vss cparasitic c=68.1f
+xwire_ux5 ux5 vss cparasitic c=58.8f
+xwire_uxb0 uxb0 vss cparasitic c=49.6f
+xwire_uxb1 uxb1 vss cparasitic c=77.3f
+xwire_uxb2 uxb2 vss cparasitic c=73.3f
+xwire_uxb3 uxb3 vss cparasitic c=69.2f
+xwire_uxb4 uxb4 vss cparasitic c=65.2f
+xwire_uxb5 uxb5 vss cparasitic c=56.1f
+xwire_sx sx vss cparasitic c=50.7f
+xwire_sxb sxb vss cparasitic c=58.9f
 xwire_seg0 seg0 vss cparasitic c=35.0f
 xwire_seg1 seg1 vss cparasitic c=22.6f
 xwire_seg2 seg2 vss cparasitic c=52.8f
@@ -148,27 +148,27 @@ xwire_unit4 unit4 vss cparasitic c=32.1f
 xwire_unit5 unit5 vss cparasitic c=18.8f
 xwire_unit0_n unit0_n vss cparasitic c=20.7f
 xwire_side_n side_n vss cparasitic c=20.7f
-xwire_lseg0 lseg0 vss cparasitic c=28.8f
-xwire_lseg1 lseg1 vss cparasitic c=32.6f
-xwire_lseg2 lseg2 vss cparasitic c=33.5f
-xwire_lseg3 lseg3 vss cparasitic c=40.1f
-xwire_lseg4 lseg4 vss cparasitic c=41.8f
-xwire_lseg5 lseg5 vss cparasitic c=44.4f
-xwire_lseg6 lseg6 vss cparasitic c=48.5f
-xwire_lseg7 lseg7 vss cparasitic c=53.9f
-xwire_lseg8 lseg8 vss cparasitic c=39.3f
-xwire_lseg9 lseg9 vss cparasitic c=59.9f
-xwire_lseg10 lseg10 vss cparasitic c=51.7f
-xwire_lseg11 lseg11 vss cparasitic c=52.4f
-xwire_lseg12 lseg12 vss cparasitic c=66.2f
-xwire_lseg13 lseg13 vss cparasitic c=53.1f
-xwire_lseg14 lseg14 vss cparasitic c=62.2f
-xwire_lbin0 lbin0 vss cparasitic c=31.9f
-xwire_lbin1 lbin1 vss cparasitic c=53.3f
-xwire_lbin2 lbin2 vss cparasitic c=73.0f
-xwire_lbin3 lbin3 vss cparasitic c=58.4f
-xwire_lbin4 lbin4 vss cparasitic c=64.7f
-xwire_hold hold vss cparasitic c=10.6f
+xwire_lseg0 lseg0 vss cparasitic c=28.9f
+xwire_lseg1 lseg1 vss cparasitic c=32.7f
+xwire_lseg2 lseg2 vss cparasitic c=33.6f
+xwire_lseg3 lseg3 vss cparasitic c=40.3f
+xwire_lseg4 lseg4 vss cparasitic c=42.0f
+xwire_lseg5 lseg5 vss cparasitic c=44.6f
+xwire_lseg6 lseg6 vss cparasitic c=48.7f
+xwire_lseg7 lseg7 vss cparasitic c=54.0f
+xwire_lseg8 lseg8 vss cparasitic c=39.4f
+xwire_lseg9 lseg9 vss cparasitic c=60.0f
+xwire_lseg10 lseg10 vss cparasitic c=51.9f
+xwire_lseg11 lseg11 vss cparasitic c=52.5f
+xwire_lseg12 lseg12 vss cparasitic c=66.4f
+xwire_lseg13 lseg13 vss cparasitic c=53.2f
+xwire_lseg14 lseg14 vss cparasitic c=62.3f
+xwire_lbin0 lbin0 vss cparasitic c=32.0f
+xwire_lbin1 lbin1 vss cparasitic c=53.4f
+xwire_lbin2 lbin2 vss cparasitic c=73.1f
+xwire_lbin3 lbin3 vss cparasitic c=58.5f
+xwire_lbin4 lbin4 vss cparasitic c=64.8f
+xwire_hold hold vss cparasitic c=10.3f
 
 xanalog vdda vss ux0 ux1 ux2 ux3 ux4 ux5 uxb0 uxb1 uxb2 uxb3 uxb4 uxb5 sx sxb
 + seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14

@@ -195,7 +195,7 @@ layout/wastro_control.py.
 
 ![assembled macro](doc/img/wastro_macro.png)
 
-The assembled macro, 356.48 x 332.485 um (0.119 mm2), made from the GDS by layout/wastro_macro.py:
+The assembled macro, 356.48 x 334.685 um (0.119 mm2), made from the GDS by layout/wastro_macro.py:
 the routed logic at the top left with its pins on the top edge, the 20 trim shifters to its right,
 the vddd detector and the 7 DEM shifters under the logic, the op-amp and bias core down the left
 side, the trim DAC in the middle, and the chopper, array and start-up along the bottom edge, where
